@@ -1,0 +1,91 @@
+* ----------------------------------------------------------------------
+* lv_pga.spice  4-bit sign-magnitude PGA with dummy cascodes
+* ----------------------------------------------------------------------
+
+* ---- unit slot --------------------------------------------------------
+* One slot is two transconductors and eight cascodes. The half-width
+* dummies on LD carry an idle slot's current to both outputs, so every
+* transconductor conducts and every output sees the same devices in
+* every code.
+.subckt lv_pga_unit GP GN OUTP OUTN VSSI LP LN LD VSS
+
+* transconductors
+* gm/ID 12 at 18 uA/um (nfet L=0.15, tt): 150 uA in W=8, gm 1.8 mS,
+* fT 46 GHz, Cgg 0.74 fF/um
+XMA   DA    GP    VSSI  VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
++     ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMB   DB    GN    VSSI  VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
++     ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* full-width cascodes
+* same current density as the transconductor, gm/gds 21 at L=0.15
+XCAP  OUTP  LP    DA    VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
++     ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCAN  OUTN  LN    DA    VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
++     ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCBN  OUTN  LP    DB    VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
++     ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCBP  OUTP  LN    DB    VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
++     ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* half-width dummy cascodes
+XDAP  OUTP  LD    DA    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDAN  OUTN  LD    DA    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDBP  OUTP  LD    DB    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDBN  OUTN  LD    DB    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wiring estimate
+CWA   DA    VSS   3f
+CWB   DB    VSS   3f
+.ends lv_pga_unit
+
+* ---- PGA --------------------------------------------------------------
+* Slots are grouped 1, 2, 4 and 8 by magnitude bit. Each slot is its own
+* instance so that every device gets its own mismatch draw.
+.subckt lv_pga GP GN OUTP OUTN VSSI P3 P2 P1 P0 N3 N2 N1 N0 D3 D2 D1 D0 VSS
+
+* group 0
+XU0   GP GN OUTP OUTN VSSI P0 N0 D0 VSS  lv_pga_unit
+
+* group 1
+XU1   GP GN OUTP OUTN VSSI P1 N1 D1 VSS  lv_pga_unit
+XU2   GP GN OUTP OUTN VSSI P1 N1 D1 VSS  lv_pga_unit
+
+* group 2
+XU3   GP GN OUTP OUTN VSSI P2 N2 D2 VSS  lv_pga_unit
+XU4   GP GN OUTP OUTN VSSI P2 N2 D2 VSS  lv_pga_unit
+XU5   GP GN OUTP OUTN VSSI P2 N2 D2 VSS  lv_pga_unit
+XU6   GP GN OUTP OUTN VSSI P2 N2 D2 VSS  lv_pga_unit
+
+* group 3
+XU7   GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
+XU8   GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
+XU9   GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
+XU10  GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
+XU11  GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
+XU12  GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
+XU13  GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
+XU14  GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
+
+* wiring estimate
+CWGP  GP    VSS   20f
+CWGN  GN    VSS   20f
+CWOP  OUTP  VSS   30f
+CWON  OUTN  VSS   30f
+CWP3  P3    VSS   12f
+CWN3  N3    VSS   12f
+CWD3  D3    VSS   12f
+CWP2  P2    VSS   6f
+CWN2  N2    VSS   6f
+CWD2  D2    VSS   6f
+CWP1  P1    VSS   3f
+CWN1  N1    VSS   3f
+CWD1  D1    VSS   3f
+CWP0  P0    VSS   2f
+CWN0  N0    VSS   2f
+CWD0  D0    VSS   2f
+.ends lv_pga
