@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------
+# __init__.py  measurements for the lowland-vector benches
+# ----------------------------------------------------------------------
+
+from .table import MeasurementError, TableError, read_table
+from .waveform import crossing_time, settle_time, tone_phasor
+from .figures import (
+    STATES,
+    STEP_DEG,
+    noise_figure_db,
+    p1db_in_dbm,
+    state_errors,
+    states_ok,
+    wakeup_figures,
+    worst_wakeup,
+)
+
+__all__ = [
+    "MeasurementError",
+    "TableError",
+    "read_table",
+    "crossing_time",
+    "settle_time",
+    "tone_phasor",
+    "STATES",
+    "STEP_DEG",
+    "noise_figure_db",
+    "p1db_in_dbm",
+    "state_errors",
+    "states_ok",
+    "wakeup_figures",
+    "worst_wakeup",
+]

@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------
+# benches.py  figures of each bench from its written tables
+# ----------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .figures import (
+    STATES,
+    p1db_in_dbm,
+    rms_phase_error_deg,
+    small_signal_gain_db,
+    state_errors,
+    states_ok,
+    wakeup_figures,
+    worst_wakeup,
+)
+from .table import MeasurementError, read_table
+from .waveform import tone_phasor
+
+FREQUENCY_HZ      = 2.45e9
+SOURCE_OHM        = 100.0
+LOAD_OHM          = 100.0
+AMPLITUDE_MATCH   = 0.01
+RUNS              = ("a", "b")
+
+
+def _state_order(state, path):
+    order = np.argsort(state)
+    if not np.array_equal(state[order], np.arange(STATES)):
+        raise MeasurementError(
+            f"{path}: state column must hold 0 to {STATES - 1} once each"
+        )
+    return order
+
+
+def _dbm(watts):
+    return 10.0 * math.log10(watts * 1e3)
+
+
+# ---- states ----------------------------------------------------------
+
+def measure_states(directory):
+    path = Path(directory) / "states.txt"
+    table = read_table(path, ("state", "s21_re", "s21_im"))
+    order = _state_order(table["state"], path)
+    s21 = table["s21_re"][order] + 1j * table["s21_im"][order]
+    if np.any(s21 == 0.0):
+        raise MeasurementError(f"{path}: a state has zero gain")
+
+    phase = np.degrees(np.angle(s21))
+    gain = 20.0 * np.log10(np.abs(s21))
+    result = state_errors(phase, gain)
+    figures = {
+        name: result[name]
+        for name in ("rms_phase_error_deg", "rms_gain_error_db",
+                     "mean_gain_db", "mean_step_deg")
+    }
+    for k in range(STATES):
+        figures[f"phase_deg_{k}"] = float(phase[k])
+        figures[f"gain_db_{k}"] = float(gain[k])
+    return figures, []
+
+
+# ---- compression -----------------------------------------------------
+
+def measure_compression(directory):
+    directory = Path(directory)
+    wave = read_table(directory / "compression.txt",
+                      ("time", "vsrc", "vout"), scale_is_time=True)
+    steps_path = directory / "compression_steps.txt"
+    steps = read_table(steps_path,
+                       ("step", "t_start", "t_stop", "vsrc_amplitude"))
+    if np.any(np.diff(steps["step"]) <= 0.0):
+        raise MeasurementError(f"{steps_path}: steps are not in order")
+
+    # available and delivered power of each step
+    pin_dbm = []
+    pout_dbm = []
+    for step, t_start, t_stop, amplitude in zip(
+        steps["step"], steps["t_start"], steps["t_stop"],
+        steps["vsrc_amplitude"],
+    ):
+        source = abs(tone_phasor(wave["time"], wave["vsrc"], FREQUENCY_HZ,
+                                 t_start, t_stop))
+        output = abs(tone_phasor(wave["time"], wave["vout"], FREQUENCY_HZ,
+                                 t_start, t_stop))
+        if abs(source - amplitude) > AMPLITUDE_MATCH * abs(amplitude):
+            raise MeasurementError(
+                f"step {step:g}: source amplitude {source:.5g} V differs "
+                f"from the set {amplitude:.5g} V"
+            )
+        if output == 0.0:
+            raise MeasurementError(f"step {step:g}: no output tone")
+        pin_dbm.append(_dbm(source ** 2 / (8.0 * SOURCE_OHM)))
+        pout_dbm.append(_dbm(output ** 2 / (2.0 * LOAD_OHM)))
+
+    # The small-signal gain is printed even when the sweep never
+    # compresses, because it shows how far the sweep fell short.
+    figures = {}
+    try:
+        figures["small_signal_gain_db"] = small_signal_gain_db(pin_dbm,
+                                                               pout_dbm)
+        p1db, _ = p1db_in_dbm(pin_dbm, pout_dbm)
+    except MeasurementError as error:
+        return figures, [str(error)]
+    return {"p1db_in_dbm": p1db} | figures, []
+
+
+# ---- wake-up ---------------------------------------------------------
+
+def measure_wakeup(directory):
+    directory = Path(directory)
+    params_path = directory / "wakeup_params.txt"
+    params = read_table(params_path, ("vdd", "final_window"))
+    if params["vdd"].size != 1:
+        raise MeasurementError(f"{params_path}: expected exactly one row")
+    vdd = float(params["vdd"][0])
+    final_window = float(params["final_window"][0])
+
+    # one transient a run, each in its own table
+    figures = {}
+    errors = []
+    results = []
+    for run in RUNS:
+        try:
+            wave = read_table(directory / f"wakeup_{run}.txt",
+                              ("time", "en", "ready", "itail_i", "itail_q"),
+                              scale_is_time=True)
+            result = wakeup_figures(
+                wave["time"], [wave["itail_i"], wave["itail_q"]],
+                wave["en"], wave["ready"], vdd, final_window,
+            )
+        except (MeasurementError, OSError) as error:
+            errors.append(f"run {run}: {error}")
+            continue
+        results.append(result)
+        figures[f"settle_ns_{run}"] = result["settle_ns"]
+        figures[f"ready_margin_ns_{run}"] = result["ready_margin_ns"]
+
+    if not errors:
+        figures = worst_wakeup(results) | figures
+    return figures, errors
+
+
+# ---- function --------------------------------------------------------
+
+def measure_function(directory):
+    directory = Path(directory)
+    wave = read_table(directory / "function.txt", ("time", "vsrc", "vout"),
+                      scale_is_time=True)
+    windows_path = directory / "function_windows.txt"
+    windows = read_table(windows_path, ("state", "t_start", "t_stop"))
+    order = _state_order(windows["state"], windows_path)
+
+    figures = {}
+    errors = []
+    phase = []
+    for k, row in enumerate(order):
+        t_start = windows["t_start"][row]
+        t_stop = windows["t_stop"][row]
+        try:
+            source = tone_phasor(wave["time"], wave["vsrc"], FREQUENCY_HZ,
+                                 t_start, t_stop)
+            output = tone_phasor(wave["time"], wave["vout"], FREQUENCY_HZ,
+                                 t_start, t_stop)
+            if source == 0.0 or output == 0.0:
+                raise MeasurementError("no tone")
+        except MeasurementError as error:
+            errors.append(f"state {k}: {error}")
+            continue
+        phase.append(math.degrees(np.angle(output / source)))
+        figures[f"phase_deg_{k}"] = phase[-1]
+
+    if errors:
+        return figures, errors
+    return {
+        "states_ok":           states_ok(phase),
+        "rms_phase_error_deg": rms_phase_error_deg(phase),
+    } | figures, []

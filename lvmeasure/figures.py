@@ -1,0 +1,168 @@
+# ----------------------------------------------------------------------
+# figures.py  phase states, compression, wake-up and noise figures
+# ----------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from .table import MeasurementError
+from .waveform import crossing_time, settle_time
+
+STATES            = 16
+STEP_DEG          = 360.0 / STATES
+LINEAR_POINTS     = 3
+LINEAR_SPREAD_DB  = 0.2
+COMPRESSION_DB    = 1.0
+SETTLE_TOLERANCE  = 0.03
+MIN_RESULTANT     = 1e-3
+NOISE_ROUNDING    = 1e-6
+
+
+def wrap_deg(angle):
+    return 180.0 - np.mod(180.0 - np.asarray(angle, dtype=float), 360.0)
+
+
+def _state_values(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (STATES,):
+        raise MeasurementError(
+            f"{what} holds {values.size} values, not one for each of "
+            f"the {STATES} states"
+        )
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{what} holds a non-finite value")
+    return values
+
+
+# ---- phase states ----------------------------------------------------
+
+def _phase_residuals(phase_deg):
+    phase = _state_values(phase_deg, "phase")
+    errors = wrap_deg(phase - STEP_DEG * np.arange(STATES))
+
+    # Errors spread evenly round the circle (a reversed rotation or an
+    # exchanged I/Q pair) leave no resultant to take a mean from, so state 0
+    # sets the offset there.
+    resultant = np.mean(np.exp(1j * np.radians(errors)))
+    if abs(resultant) < MIN_RESULTANT:
+        offset = float(errors[0])
+    else:
+        offset = float(np.degrees(np.angle(resultant)))
+    return wrap_deg(errors - offset), offset
+
+
+def rms_phase_error_deg(phase_deg):
+    residuals, _ = _phase_residuals(phase_deg)
+    return float(np.sqrt(np.mean(residuals ** 2)))
+
+
+def state_errors(phase_deg, gain_db):
+    residuals, offset = _phase_residuals(phase_deg)
+    phase = np.asarray(phase_deg, dtype=float)
+    gain = _state_values(gain_db, "gain")
+    steps = wrap_deg(np.roll(phase, -1) - phase)
+    spread = gain - gain.mean()
+    return {
+        "rms_phase_error_deg": float(np.sqrt(np.mean(residuals ** 2))),
+        "rms_gain_error_db":   float(np.sqrt(np.mean(spread ** 2))),
+        "mean_gain_db":        float(gain.mean()),
+        "mean_step_deg":       float(steps.mean()),
+        "offset_deg":          offset,
+        "error_deg":           residuals,
+    }
+
+
+def states_ok(phase_deg, tolerance_deg=STEP_DEG / 2.0):
+    residuals, _ = _phase_residuals(phase_deg)
+    return int(np.count_nonzero(np.abs(residuals) <= tolerance_deg))
+
+
+# ---- compression -----------------------------------------------------
+
+def _sweep(pin_dbm, pout_dbm):
+    pin = np.asarray(pin_dbm, dtype=float)
+    pout = np.asarray(pout_dbm, dtype=float)
+    if pin.ndim != 1 or pin.shape != pout.shape:
+        raise MeasurementError("input and output powers differ in shape")
+    if pin.size <= LINEAR_POINTS:
+        raise MeasurementError(
+            f"sweep has {pin.size} steps, too few to show compression"
+        )
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(pout))):
+        raise MeasurementError("sweep holds a non-finite power")
+    if np.any(np.diff(pin) <= 0.0):
+        raise MeasurementError("input power does not rise through the sweep")
+    return pin, pout - pin
+
+
+def small_signal_gain_db(pin_dbm, pout_dbm):
+    _, gain = _sweep(pin_dbm, pout_dbm)
+    linear = gain[:LINEAR_POINTS]
+    if np.ptp(linear) > LINEAR_SPREAD_DB:
+        raise MeasurementError(
+            f"sweep does not start in the linear region (gain of the lowest "
+            f"{LINEAR_POINTS} steps spreads {np.ptp(linear):.3f} dB)"
+        )
+    return float(linear.mean())
+
+
+def p1db_in_dbm(pin_dbm, pout_dbm):
+    pin, gain = _sweep(pin_dbm, pout_dbm)
+    small_signal = small_signal_gain_db(pin_dbm, pout_dbm)
+    target = small_signal - COMPRESSION_DB
+
+    # first fall through the target, going up in power
+    below = np.flatnonzero(gain <= target)
+    if below.size == 0:
+        raise MeasurementError(
+            f"sweep never compresses by {COMPRESSION_DB:g} dB (least gain "
+            f"{gain.min():.3f} dB, small-signal {small_signal:.3f} dB)"
+        )
+    k = below[0]
+    fraction = (target - gain[k - 1]) / (gain[k] - gain[k - 1])
+    return float(pin[k - 1] + fraction * (pin[k] - pin[k - 1])), small_signal
+
+
+# ---- wake-up ---------------------------------------------------------
+
+def wakeup_figures(t, currents, en, ready, vdd, final_window):
+    if not currents:
+        raise MeasurementError("no tail current to judge")
+    en_edge = crossing_time(t, en, vdd / 2.0, rising=True)
+    ready_edge = crossing_time(t, ready, vdd / 2.0, rising=True)
+    settled = max(
+        settle_time(t, current, en_edge, SETTLE_TOLERANCE, final_window)
+        for current in currents
+    )
+    return {
+        "settle_ns":       (settled - en_edge) * 1e9,
+        "ready_margin_ns": (ready_edge - settled) * 1e9,
+    }
+
+
+def worst_wakeup(runs):
+    if not runs:
+        raise MeasurementError("no wake-up run to judge")
+    return {
+        "settle_ns":       max(run["settle_ns"] for run in runs),
+        "ready_margin_ns": min(run["ready_margin_ns"] for run in runs),
+    }
+
+
+# ---- noise -----------------------------------------------------------
+
+def noise_figure_db(total_output_noise_v2, source_output_noise_v2):
+    total = float(total_output_noise_v2)
+    source = float(source_output_noise_v2)
+    if not (math.isfinite(total) and math.isfinite(source)):
+        raise MeasurementError("noise power is not finite")
+    if source <= 0.0:
+        raise MeasurementError("source noise at the output is not positive")
+    ratio = total / source
+    if ratio < 1.0 - NOISE_ROUNDING:
+        raise MeasurementError(
+            f"output noise {total:.6g} V^2 is below the source's own "
+            f"{source:.6g} V^2"
+        )
+    return 10.0 * math.log10(max(ratio, 1.0))

@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------
+# waveform.py  tone phasors, crossings and settling of transients
+# ----------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from .table import MeasurementError
+
+MIN_POINTS_PER_PERIOD = 10
+MAX_STEP_PERIODS      = 0.25
+HARMONICS             = 3
+MIN_WINDOW_POINTS     = 3
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError("time and value arrays differ in shape")
+    if t.size < 2:
+        raise MeasurementError("waveform has fewer than 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("waveform holds a non-finite value")
+    if np.any(np.diff(t) <= 0.0):
+        raise MeasurementError("time does not increase")
+    return t, v
+
+
+# ---- tone phasor -----------------------------------------------------
+
+def tone_phasor(t, v, freq, t_start, t_stop):
+    t, v = _waveform(t, v)
+    if not freq > 0.0:
+        raise MeasurementError(f"tone frequency {freq} is not positive")
+    if t_start < t[0] or t_stop > t[-1] or t_stop <= t_start:
+        raise MeasurementError(
+            f"window {t_start:.6g} to {t_stop:.6g} s is not inside "
+            f"the record ({t[0]:.6g} to {t[-1]:.6g} s)"
+        )
+
+    # whole periods only
+    periods = math.floor((t_stop - t_start) * freq * (1.0 + 1e-9))
+    if periods < 2:
+        raise MeasurementError(
+            f"window {t_start:.6g} to {t_stop:.6g} s holds fewer than "
+            f"2 periods of {freq:.6g} Hz"
+        )
+    t_end = t_start + periods / freq
+    inside = (t >= t_start) & (t <= t_end)
+    if np.count_nonzero(inside) < MIN_POINTS_PER_PERIOD * periods:
+        raise MeasurementError(
+            f"window {t_start:.6g} to {t_stop:.6g} s holds "
+            f"{np.count_nonzero(inside)} points, fewer than "
+            f"{MIN_POINTS_PER_PERIOD} a period"
+        )
+    times = t[inside]
+    values = v[inside]
+    gap = np.diff(np.concatenate(([t_start], times, [t_end]))).max()
+    if gap > MAX_STEP_PERIODS / freq:
+        raise MeasurementError(
+            f"window {t_start:.6g} to {t_stop:.6g} s has a step of "
+            f"{gap:.4g} s, over {MAX_STEP_PERIODS:g} of a period"
+        )
+
+    # The fit carries harmonics up to the third, so that compression does
+    # not leak into the tone. Each point is weighted by its share of the
+    # window, so that dense steps near breakpoints do not dominate.
+    steps = np.diff(times)
+    weights = np.sqrt(0.5 * (np.concatenate(([0.0], steps)) +
+                             np.concatenate((steps, [0.0]))))
+
+    # fit of c + sum of a_h cos + b_h sin
+    angle = 2.0 * math.pi * freq * times
+    basis = [np.ones_like(angle)]
+    for harmonic in range(1, HARMONICS + 1):
+        basis += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
+    basis = np.column_stack(basis)
+    solution, _, _, _ = np.linalg.lstsq(
+        basis * weights[:, None], values * weights, rcond=None
+    )
+    return complex(solution[1], -solution[2])
+
+
+# ---- edges -----------------------------------------------------------
+
+def crossing_time(t, v, level, rising=True, after=None):
+    t, v = _waveform(t, v)
+    if rising:
+        found = (v[:-1] < level) & (v[1:] >= level)
+    else:
+        found = (v[:-1] > level) & (v[1:] <= level)
+    for k in np.flatnonzero(found):
+        time = t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+        if after is None or time >= after:
+            return float(time)
+    direction = "rising" if rising else "falling"
+    raise MeasurementError(f"no {direction} crossing of {level:.6g}")
+
+
+# ---- settling --------------------------------------------------------
+
+def settle_time(t, i, t_start, tolerance=0.03, final_window=None):
+    t, i = _waveform(t, i)
+    if final_window is None or not final_window > 0.0:
+        raise MeasurementError("final window must be a positive time")
+    if not t[0] <= t_start < t[-1] - final_window:
+        raise MeasurementError(
+            f"start {t_start:.6g} s leaves no room for a final window "
+            f"of {final_window:.6g} s before the end at {t[-1]:.6g} s"
+        )
+
+    # final value, time-weighted over the last window
+    window_start = t[-1] - final_window
+    last = t > window_start
+    if np.count_nonzero(last) < MIN_WINDOW_POINTS:
+        raise MeasurementError("final window holds too few points")
+    times = np.concatenate(([window_start], t[last]))
+    values = np.concatenate(([np.interp(window_start, t, i)], i[last]))
+    final = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+                  / final_window)
+    if final == 0.0:
+        raise MeasurementError("final value is zero")
+    band = tolerance * abs(final)
+
+    # steady at the end
+    spread = float(np.max(values) - np.min(values))
+    if spread > band / 3.0 or abs(i[-1] - final) > band:
+        raise MeasurementError(
+            f"not settled by the end of the run (spread {spread:.4g} "
+            f"over the last {final_window:.4g} s, final {final:.4g})"
+        )
+
+    # last excursion, judged on raw samples
+    outside = np.flatnonzero((np.abs(i - final) > band) & (t >= t_start))
+    if outside.size == 0:
+        return float(t_start)
+    k = outside[-1]
+    edge = final + math.copysign(band, i[k] - final)
+    return float(t[k] + (edge - i[k]) / (i[k + 1] - i[k]) * (t[k + 1] - t[k]))
