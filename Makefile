@@ -1,0 +1,39 @@
+# ----------------------------------------------------------------------
+# Makefile  build, benches and checks of lowland-vector
+# ----------------------------------------------------------------------
+
+PYTHON    ?= python3
+CONFIG    := signoff/lowland_vector.toml
+BENCHES   := states power compression noise wakeup powerdown function
+
+# each bench runs at the corner of its row; CORNER=... overrides
+corner_wakeup    := slow
+corner_powerdown := fast
+bench_corner = $(or $(CORNER),$(corner_$(1)),tt)
+
+.PHONY: all build tables check signoff clean $(BENCHES)
+
+all: build
+
+include mk/logic.mk
+include mk/measure.mk
+
+# ---- generated views ---------------------------------------------------
+build: tables cosim synth
+
+tables:
+	$(PYTHON) gmid/sweep.py --out build/gmid
+
+# ---- benches, one corner each -----------------------------------------
+$(BENCHES): build
+	signoff sim $(CONFIG) $@ --corner $(call bench_corner,$@) --samples 0
+	@cat build/signoff/lowland_vector.sim.$@/spec/$@/*/post.log 2>/dev/null || true
+
+# ---- tests and sign-off -----------------------------------------------
+check: test-measure cosim-smoke
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
