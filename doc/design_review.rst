@@ -6,7 +6,8 @@ by working concrete cases through it at the worst corner. A second reading
 of the plan against the specification added cases C1 to C3. The table
 below keeps each fault that held, its severity, what was done about it,
 and the test or sign-off row that covers it now. A row marked pending
-names a part that is not built yet.
+names a part that is not built yet. Figures measured on the design come
+from the sign-off run of 2026-12-20, on the schematic.
 
 .. list-table::
    :header-rows: 1
