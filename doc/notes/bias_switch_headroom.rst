@@ -4,7 +4,8 @@ Reference switch without gate drive at the slow corner
 The first power-down switch of the reference leg sat between IREF and the
 drain of the input diode. At the slow corner its source rose with the diode
 voltage, and with the body effect the switch had too little gate drive to
-pass 50 uA. The whole bias bank was starved, and the PGA tail current read
+pass 50 uA. The whole bias bank was starved. In a slow-corner
+``signoff sim`` run of that netlist version the PGA tail current read
 0.9 mA in place of 4.4 mA.
 
 The switch was moved to the source of the input diode, where its gate sees
