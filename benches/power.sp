@@ -30,7 +30,6 @@ XDUT   inp inn outp outn vdd pref vssi vssq bias_en
 .control
 set num_threads=1
 save vdd i(VDD) i(VMI) i(VMQ) xdut.xcore.vg xdut.xcore.vcas xdut.xcore.vcmb xdut.xcore.sump
-+    xdut.xcore.xpgai.xu7.da
 tran 1n 300n
 meas tran idd avg i(VDD) from=100n to=300n
 if idd < 0
@@ -47,13 +46,11 @@ let vg = xdut.xcore.vg[length(time) - 1]
 let vcas = xdut.xcore.vcas[length(time) - 1]
 let vcmb = xdut.xcore.vcmb[length(time) - 1]
 let vsum = xdut.xcore.sump[length(time) - 1]
-let vdrain = xdut.xcore.xpgai.xu7.da[length(time) - 1]
 echo "itail_i_ma = $&itail_i_ma"
 echo "itail_q_ma = $&itail_q_ma"
 echo "vg = $&vg"
 echo "vcas = $&vcas"
 echo "vcmb = $&vcmb"
 echo "vsum = $&vsum"
-echo "vdrain = $&vdrain"
 .endc
 .end

@@ -37,10 +37,6 @@ XDBP  OUTP  LD    DB    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDBN  OUTN  LD    DB    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wiring estimate
-CWA   DA    VSS   3f
-CWB   DB    VSS   3f
 .ends lv_pga_unit
 
 * ---- PGA --------------------------------------------------------------
@@ -70,22 +66,4 @@ XU11  GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
 XU12  GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
 XU13  GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
 XU14  GP GN OUTP OUTN VSSI P3 N3 D3 VSS  lv_pga_unit
-
-* wiring estimate
-CWGP  GP    VSS   20f
-CWGN  GN    VSS   20f
-CWOP  OUTP  VSS   30f
-CWON  OUTN  VSS   30f
-CWP3  P3    VSS   12f
-CWN3  N3    VSS   12f
-CWD3  D3    VSS   12f
-CWP2  P2    VSS   6f
-CWN2  N2    VSS   6f
-CWD2  D2    VSS   6f
-CWP1  P1    VSS   3f
-CWN1  N1    VSS   3f
-CWD1  D1    VSS   3f
-CWP0  P0    VSS   2f
-CWN0  N0    VSS   2f
-CWD0  D0    VSS   2f
 .ends lv_pga
