@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from .figures import (
+    CODES,
     STATES,
     p1db_in_dbm,
+    phase_spread_deg,
     rms_phase_error_deg,
     small_signal_gain_db,
     state_errors,
@@ -61,6 +63,29 @@ def measure_states(directory):
     for k in range(STATES):
         figures[f"phase_deg_{k}"] = float(phase[k])
         figures[f"gain_db_{k}"] = float(gain[k])
+    return figures, []
+
+
+# ---- one PGA over its magnitude codes ---------------------------------
+
+def measure_pga(directory):
+    path = Path(directory) / "pga.txt"
+    table = read_table(path, ("code", "s21_re", "s21_im"))
+    order = np.argsort(table["code"])
+    if not np.array_equal(table["code"][order], np.arange(1, CODES + 1)):
+        raise MeasurementError(
+            f"{path}: code column must hold 1 to {CODES} once each"
+        )
+    s21 = table["s21_re"][order] + 1j * table["s21_im"][order]
+    if np.any(s21 == 0.0):
+        raise MeasurementError(f"{path}: a code has zero gain")
+
+    phase = np.degrees(np.angle(s21))
+    gain = 20.0 * np.log10(np.abs(s21))
+    figures = {"phase_spread_deg": phase_spread_deg(phase)}
+    for code in range(1, CODES + 1):
+        figures[f"phase_deg_{code}"] = float(phase[code - 1])
+        figures[f"gain_db_{code}"] = float(gain[code - 1])
     return figures, []
 
 

@@ -10,6 +10,7 @@ from .table import MeasurementError
 from .waveform import crossing_time, settle_time
 
 STATES            = 16
+CODES             = 15
 STEP_DEG          = 360.0 / STATES
 LINEAR_POINTS     = 3
 LINEAR_SPREAD_DB  = 0.2
@@ -76,6 +77,25 @@ def state_errors(phase_deg, gain_db):
 def states_ok(phase_deg, tolerance_deg=STEP_DEG / 2.0):
     residuals, _ = _phase_residuals(phase_deg)
     return int(np.count_nonzero(np.abs(residuals) <= tolerance_deg))
+
+
+# ---- magnitude codes of one PGA --------------------------------------
+
+def phase_spread_deg(phase_deg):
+    phase = np.asarray(phase_deg, dtype=float)
+    if phase.shape != (CODES,):
+        raise MeasurementError(
+            f"phase holds {phase.size} values, not one for each of the "
+            f"{CODES} magnitude codes"
+        )
+    if not np.all(np.isfinite(phase)):
+        raise MeasurementError("phase holds a non-finite value")
+
+    # spread about the circular mean, so a cluster astride 180 degrees
+    # is not read as a full turn
+    centre = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(phase)))))
+    offsets = wrap_deg(phase - centre)
+    return float(offsets.max() - offsets.min())
 
 
 # ---- compression -----------------------------------------------------

@@ -16,6 +16,7 @@ from lvmeasure import (
     crossing_time,
     noise_figure_db,
     p1db_in_dbm,
+    phase_spread_deg,
     read_table,
     settle_time,
     state_errors,
@@ -398,6 +399,55 @@ def test_noise_figure():
         noise_figure_db(1e-16, 0.0)
 
 
+# ---- one PGA over its codes ------------------------------------------
+
+CODE = np.arange(1, 16)
+
+
+def test_phase_spread_known_value():
+    phase = 40.0 + 0.25 * (CODE - 8)
+    assert phase_spread_deg(phase) == pytest.approx(3.5, abs=1e-9)
+
+
+def test_phase_spread_astride_half_turn():
+    phase = 179.0 + 0.2 * (CODE - 1)
+    phase = 180.0 - np.mod(180.0 - phase, 360.0)
+    assert phase.min() < -170.0
+    assert phase_spread_deg(phase) == pytest.approx(2.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("phase", [np.zeros(14), np.zeros(16),
+                                   np.append(np.zeros(14), np.inf)])
+def test_phase_spread_rejects_bad_count(phase):
+    with pytest.raises(MeasurementError):
+        phase_spread_deg(phase)
+
+
+def test_pga_bench(tmp_path):
+    phase = -120.0 + np.where(CODE == 9, 1.5, 0.0) - np.where(CODE == 2, 0.6, 0.0)
+    s21 = CODE / 15.0 * 0.8 * np.exp(1j * np.radians(phase))
+    order = np.random.default_rng(43).permutation(15)
+    write_table(tmp_path / "pga.txt", ["code", "s21_re", "s21_im"],
+                [CODE[order], s21.real[order], s21.imag[order]])
+
+    code, figures = run_cli("pga", tmp_path)
+    assert code == 0
+    assert figures["phase_spread_deg"] == pytest.approx(2.1, abs=1e-4)
+    assert figures["phase_deg_9"] == pytest.approx(-118.5, abs=1e-4)
+    assert figures["gain_db_15"] == pytest.approx(20.0 * math.log10(0.8),
+                                                 abs=1e-4)
+
+
+def test_pga_bench_rejects_a_repeated_code(tmp_path):
+    codes = CODE.copy()
+    codes[4] = 4
+    write_table(tmp_path / "pga.txt", ["code", "s21_re", "s21_im"],
+                [codes, np.ones(15), np.zeros(15)])
+    code, figures = run_cli("pga", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
 # ---- states and function benches -------------------------------------
 
 def test_states_bench(tmp_path):
@@ -445,7 +495,7 @@ def test_function_bench(tmp_path, flip_q, expected):
 # ---- command line failures -------------------------------------------
 
 def test_cli_fails_on_missing_input(tmp_path):
-    for bench in ("states", "compression", "wakeup", "function"):
+    for bench in ("states", "compression", "wakeup", "function", "pga"):
         code, figures = run_cli(bench, tmp_path)
         assert code != 0
         assert figures == {}
