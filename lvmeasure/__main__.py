@@ -9,6 +9,7 @@ import sys
 from .benches import (
     measure_compression,
     measure_function,
+    measure_mismatch,
     measure_pga,
     measure_states,
     measure_wakeup,
@@ -21,6 +22,7 @@ BENCHES = {
     "wakeup":      measure_wakeup,
     "function":    measure_function,
     "pga":         measure_pga,
+    "mismatch":    measure_mismatch,
 }
 
 

@@ -2,6 +2,7 @@
 # benches.py  figures of each bench from its written tables
 # ----------------------------------------------------------------------
 
+import csv
 import math
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from .figures import (
     p1db_in_dbm,
     phase_spread_deg,
     rms_phase_error_deg,
+    sample_spread,
     small_signal_gain_db,
     state_errors,
     states_ok,
@@ -205,3 +207,47 @@ def measure_function(directory):
         "states_ok":           states_ok(phase),
         "rms_phase_error_deg": rms_phase_error_deg(phase),
     } | figures, []
+
+
+# ---- mismatch run ----------------------------------------------------
+
+MISMATCH_ROW = "phase_error_mismatch"
+
+
+def measure_mismatch(directory):
+    path = Path(directory) / "values.csv"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise MeasurementError(f"{path}: not a table of row, where and value")
+
+    # "tt sample 3" is sample 3 of the mismatch run at tt
+    samples = {}
+    for number, row in enumerate(rows, start=2):
+        if row["row"] != MISMATCH_ROW:
+            continue
+        words = row["where"].split()
+        if len(words) != 3 or words[1] != "sample":
+            raise MeasurementError(
+                f"{path}:{number}: cannot read the sample in '{row['where']}'"
+            )
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise MeasurementError(
+                f"{path}:{number}: '{row['value']}' is not a number"
+            ) from None
+        samples.setdefault(words[0], []).append(value)
+    if not samples:
+        raise MeasurementError(f"{path}: no {MISMATCH_ROW} samples")
+
+    figures = {}
+    for corner, values in samples.items():
+        spread = sample_spread(values)
+        figures[f"samples_{corner}"] = len(values)
+        figures[f"worst_deg_{corner}"] = spread["worst"]
+        figures[f"mean_deg_{corner}"] = spread["mean"]
+        figures[f"mean_plus_3sigma_deg_{corner}"] = spread["mean_plus_3sigma"]
+    return figures, []

@@ -98,6 +98,24 @@ def phase_spread_deg(phase_deg):
     return float(offsets.max() - offsets.min())
 
 
+# ---- mismatch samples ------------------------------------------------
+
+def sample_spread(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError("a spread needs at least two samples")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a sample is not finite")
+    mean = float(values.mean())
+    sigma = float(values.std(ddof=1))
+    return {
+        "worst":            float(values.max()),
+        "mean":             mean,
+        "sigma":            sigma,
+        "mean_plus_3sigma": mean + 3.0 * sigma,
+    }
+
+
 # ---- compression -----------------------------------------------------
 
 def _sweep(pin_dbm, pout_dbm):

@@ -18,6 +18,7 @@ from lvmeasure import (
     p1db_in_dbm,
     phase_spread_deg,
     read_table,
+    sample_spread,
     settle_time,
     state_errors,
     states_ok,
@@ -448,6 +449,61 @@ def test_pga_bench_rejects_a_repeated_code(tmp_path):
     assert figures == {}
 
 
+# ---- mismatch run ----------------------------------------------------
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0], [3.0, 1.0, 2.0]])
+def test_sample_spread_known_values(values):
+    spread = sample_spread(values)
+    assert spread["worst"] == 3.0
+    assert spread["mean"] == pytest.approx(2.0)
+    assert spread["sigma"] == pytest.approx(1.0)
+    assert spread["mean_plus_3sigma"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, math.nan]])
+def test_sample_spread_rejects_bad_samples(values):
+    with pytest.raises(MeasurementError):
+        sample_spread(values)
+
+
+def write_values(path, rows):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{row},{where},{value},deg,schematic"
+              for row, where, value in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_mismatch_summary(tmp_path):
+    write_values(tmp_path / "values.csv", [
+        ("phase_error", "tt", 9.0),
+        ("phase_error_mismatch", "tt sample 1", 1.2),
+        ("phase_error_mismatch", "fast sample 1", 2.5),
+        ("phase_error_mismatch", "tt sample 2", 1.6),
+        ("phase_error_mismatch", "fast sample 2", 2.1),
+        ("phase_error_mismatch", "tt sample 3", 2.0),
+        ("phase_error_mismatch", "fast sample 3", 2.3),
+    ])
+    code, figures = run_cli("mismatch", tmp_path)
+    assert code == 0
+    assert figures["samples_tt"] == 3
+    assert figures["worst_deg_tt"] == pytest.approx(2.0)
+    assert figures["worst_deg_fast"] == pytest.approx(2.5)
+    assert figures["mean_deg_tt"] == pytest.approx(1.6)
+    assert figures["mean_plus_3sigma_deg_tt"] == pytest.approx(2.8)
+
+
+@pytest.mark.parametrize("where, value", [("tt sample", "1.0"),
+                                          ("tt sample 2", "nan deg")])
+def test_mismatch_summary_rejects_garbled_rows(tmp_path, where, value):
+    write_values(tmp_path / "values.csv", [
+        ("phase_error_mismatch", "tt sample 1", "1.0"),
+        ("phase_error_mismatch", where, value),
+    ])
+    code, figures = run_cli("mismatch", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
 # ---- states and function benches -------------------------------------
 
 def test_states_bench(tmp_path):
@@ -495,7 +551,8 @@ def test_function_bench(tmp_path, flip_q, expected):
 # ---- command line failures -------------------------------------------
 
 def test_cli_fails_on_missing_input(tmp_path):
-    for bench in ("states", "compression", "wakeup", "function", "pga"):
+    for bench in ("states", "compression", "wakeup", "function", "pga",
+                  "mismatch"):
         code, figures = run_cli(bench, tmp_path)
         assert code != 0
         assert figures == {}
