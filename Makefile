@@ -17,6 +17,7 @@ all: build
 
 include mk/logic.mk
 include mk/measure.mk
+include mk/layout.mk
 
 # ---- generated views ---------------------------------------------------
 build: tables cosim synth

@@ -7,36 +7,41 @@
 * dummies on LD carry an idle slot's current to both outputs, so every
 * transconductor conducts and every output sees the same devices in
 * every code.
+*
+* Junction areas and perimeters are those of the drawn cell, where a
+* region shared by two fingers counts half to each. Rows of the layout
+* alternate which output ends a cascode strip, so the full cascodes
+* carry the mean drain of 1.74 and 1.16 um2.
 .subckt lv_pga_unit GP GN OUTP OUTN VSSI LP LN LD VSS
 
 * transconductors
 * gm/ID 12 at 18 uA/um (nfet L=0.15, tt): 150 uA in W=8, gm 1.8 mS,
 * fT 46 GHz, Cgg 0.74 fF/um
 XMA   DA    GP    VSSI  VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
-+     ad=1.16 as=2.32 pd=8.58 ps=17.16
++     ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMB   DB    GN    VSSI  VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
-+     ad=1.16 as=2.32 pd=8.58 ps=17.16
++     ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * full-width cascodes
 * same current density as the transconductor, gm/gds 21 at L=0.15
 XCAP  OUTP  LP    DA    VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
-+     ad=1.16 as=2.32 pd=8.58 ps=17.16
++     ad=1.45 as=1.16 pd=10.725 ps=8.58
 XCAN  OUTN  LN    DA    VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
-+     ad=1.16 as=2.32 pd=8.58 ps=17.16
++     ad=1.45 as=1.16 pd=10.725 ps=8.58
 XCBN  OUTN  LP    DB    VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
-+     ad=1.16 as=2.32 pd=8.58 ps=17.16
++     ad=1.45 as=1.16 pd=10.725 ps=8.58
 XCBP  OUTP  LN    DB    VSS  sky130_fd_pr__nfet_01v8  W=8   L=0.15  nf=2
-+     ad=1.16 as=2.32 pd=8.58 ps=17.16
++     ad=1.45 as=1.16 pd=10.725 ps=8.58
 
 * half-width dummy cascodes
 XDAP  OUTP  LD    DA    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
-+     ad=1.16 as=1.16 pd=8.58 ps=8.58
++     ad=0.58 as=0.58 pd=4.29  ps=4.29
 XDAN  OUTN  LD    DA    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
-+     ad=1.16 as=1.16 pd=8.58 ps=8.58
++     ad=0.58 as=0.58 pd=4.29  ps=4.29
 XDBP  OUTP  LD    DB    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
-+     ad=1.16 as=1.16 pd=8.58 ps=8.58
++     ad=0.58 as=0.58 pd=4.29  ps=4.29
 XDBN  OUTN  LD    DB    VSS  sky130_fd_pr__nfet_01v8  W=4   L=0.15  nf=1
-+     ad=1.16 as=1.16 pd=8.58 ps=8.58
++     ad=0.58 as=0.58 pd=4.29  ps=4.29
 .ends lv_pga_unit
 
 * ---- PGA --------------------------------------------------------------
