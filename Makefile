@@ -21,7 +21,7 @@ include mk/runs.mk
 include mk/layout.mk
 
 # ---- generated views ---------------------------------------------------
-build: tables cosim synth
+build: tables cosim synth gds
 
 tables:
 	$(PYTHON) gmid/sweep.py --out build/gmid
