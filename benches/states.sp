@@ -1,4 +1,4 @@
-lowland-vector states: AC gain and phase of the 16 states at 2.45 GHz
+lowland-vector states: AC gain, phase and input match of the 16 states at 2.45 GHz
 
 .include fixture.inc
 
@@ -31,7 +31,7 @@ XDUT   inp inn outp outn vdd pref vssi vssq bias_en
 
 .control
 set num_threads=1
-save outp outn vdd
+save outp outn vdd sp sn inp inn vsp#branch vsn#branch
 
 * decode table, round(15 cos) and round(15 sin) of 22.5 k degrees
 set ai = ( 15 14 11 6 0 -6 -11 -14 -15 -14 -11 -6 0 6 11 14 )
@@ -40,7 +40,7 @@ set aq = ( 0 6 11 14 15 14 11 6 0 -6 -11 -14 -15 -14 -11 -6 )
 op
 let high = v(vdd)
 set high = "$&high"
-echo "state s21_re s21_im" > states.txt
+echo "state s21_re s21_im vs_re vs_im vin_re vin_im iin_re iin_im" > states.txt
 
 set state = 0
 repeat 16
@@ -63,7 +63,19 @@ repeat 16
   let s21 = 2 * (v(outp) - v(outn))
   let re = real(s21)
   let im = imag(s21)
-  echo "$state $&re $&im" >> states.txt
+
+  * The source EMF goes in too, so that the measurement can check the
+  * current against the voltage across the 100 ohm source.
+  let vs = v(sp) - v(sn)
+  let vin = v(inp) - v(inn)
+  let iin = (i(vsn) - i(vsp)) / 2
+  let vs_re = real(vs)
+  let vs_im = imag(vs)
+  let vin_re = real(vin)
+  let vin_im = imag(vin)
+  let iin_re = real(iin)
+  let iin_im = imag(iin)
+  echo "$state $&re $&im $&vs_re $&vs_im $&vin_re $&vin_im $&iin_re $&iin_im" >> states.txt
   let next = $state + 1
   set state = "$&next"
 end

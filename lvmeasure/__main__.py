@@ -9,6 +9,7 @@ import sys
 from .benches import (
     measure_compression,
     measure_function,
+    measure_quadrature,
     measure_states,
     measure_wakeup,
 )
@@ -19,6 +20,7 @@ BENCHES = {
     "compression": measure_compression,
     "wakeup":      measure_wakeup,
     "function":    measure_function,
+    "quadrature":  measure_quadrature,
 }
 
 

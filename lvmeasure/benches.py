@@ -10,6 +10,8 @@ import numpy as np
 from .figures import (
     STATES,
     p1db_in_dbm,
+    quadrature_figures,
+    reflection_db,
     rms_phase_error_deg,
     small_signal_gain_db,
     state_errors,
@@ -42,13 +44,24 @@ def _dbm(watts):
 
 # ---- states ----------------------------------------------------------
 
+def _phasor(table, name, order):
+    return table[f"{name}_re"][order] + 1j * table[f"{name}_im"][order]
+
+
 def measure_states(directory):
     path = Path(directory) / "states.txt"
-    table = read_table(path, ("state", "s21_re", "s21_im"))
+    table = read_table(path, ("state", "s21_re", "s21_im", "vs_re", "vs_im",
+                              "vin_re", "vin_im", "iin_re", "iin_im"))
     order = _state_order(table["state"], path)
-    s21 = table["s21_re"][order] + 1j * table["s21_im"][order]
+    s21 = _phasor(table, "s21", order)
     if np.any(s21 == 0.0):
         raise MeasurementError(f"{path}: a state has zero gain")
+    try:
+        s11_db = reflection_db(_phasor(table, "vs", order),
+                               _phasor(table, "vin", order),
+                               _phasor(table, "iin", order), SOURCE_OHM)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
 
     phase = np.degrees(np.angle(s21))
     gain = 20.0 * np.log10(np.abs(s21))
@@ -58,9 +71,34 @@ def measure_states(directory):
         for name in ("rms_phase_error_deg", "rms_gain_error_db",
                      "mean_gain_db", "mean_step_deg")
     }
+    figures["s11_worst_db"] = float(s11_db.max())
     for k in range(STATES):
         figures[f"phase_deg_{k}"] = float(phase[k])
         figures[f"gain_db_{k}"] = float(gain[k])
+        figures[f"s11_db_{k}"] = float(s11_db[k])
+    return figures, []
+
+
+# ---- quadrature ------------------------------------------------------
+
+def measure_quadrature(directory):
+    path = Path(directory) / "quadrature.txt"
+    table = read_table(path, ("channel", "s21_re", "s21_im"))
+    channel = table["channel"]
+    if sorted(channel.tolist()) != [0.0, 1.0]:
+        raise MeasurementError(
+            f"{path}: channel column must hold 0 (I alone) and 1 (Q alone) "
+            f"once each"
+        )
+    s21 = table["s21_re"] + 1j * table["s21_im"]
+    i_alone = s21[channel == 0.0][0]
+    q_alone = s21[channel == 1.0][0]
+    try:
+        figures = quadrature_figures(i_alone, q_alone)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    figures["i_gain_db"] = 20.0 * math.log10(abs(i_alone))
+    figures["q_gain_db"] = 20.0 * math.log10(abs(q_alone))
     return figures, []
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# figures.py  phase states, compression, wake-up and noise figures
+# figures.py  state, match, quadrature, compression, wake-up and noise figures
 # ----------------------------------------------------------------------
 
 import math
@@ -17,6 +17,7 @@ COMPRESSION_DB    = 1.0
 SETTLE_TOLERANCE  = 0.03
 MIN_RESULTANT     = 1e-3
 NOISE_ROUNDING    = 1e-6
+KVL_TOLERANCE     = 0.01
 
 
 def wrap_deg(angle):
@@ -166,3 +167,44 @@ def noise_figure_db(total_output_noise_v2, source_output_noise_v2):
             f"{source:.6g} V^2"
         )
     return 10.0 * math.log10(max(ratio, 1.0))
+
+
+# ---- input match -----------------------------------------------------
+
+def reflection_db(source_v, input_v, input_i, source_ohm):
+    source = np.asarray(source_v, dtype=complex)
+    voltage = np.asarray(input_v, dtype=complex)
+    current = np.asarray(input_i, dtype=complex)
+    if not (source.shape == voltage.shape == current.shape):
+        raise MeasurementError("source, voltage and current differ in shape")
+    if np.any(current == 0.0):
+        raise MeasurementError("no input current")
+
+    # The source EMF must equal the port voltage plus the drop on the
+    # source resistance. A current taken from one side only, or summed
+    # over both sides, is off by a factor of 2 and fails here.
+    drop = source - voltage - source_ohm * current
+    worst = float(np.max(np.abs(drop) / np.abs(source)))
+    if worst > KVL_TOLERANCE:
+        raise MeasurementError(
+            f"source EMF differs from the port voltage plus the source "
+            f"drop by {100.0 * worst:.3g} % of the EMF"
+        )
+
+    impedance = voltage / current
+    gamma = (impedance - source_ohm) / (impedance + source_ohm)
+    return 20.0 * np.log10(np.abs(gamma))
+
+
+# ---- quadrature ------------------------------------------------------
+
+def quadrature_figures(i_alone, q_alone):
+    i_alone = complex(i_alone)
+    q_alone = complex(q_alone)
+    if i_alone == 0.0 or q_alone == 0.0:
+        raise MeasurementError("a channel has zero gain")
+    ratio = q_alone / i_alone
+    return {
+        "quadrature_deg": float(wrap_deg(math.degrees(np.angle(ratio)))),
+        "iq_ratio_db":    20.0 * math.log10(abs(ratio)),
+    }

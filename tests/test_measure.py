@@ -16,7 +16,9 @@ from lvmeasure import (
     crossing_time,
     noise_figure_db,
     p1db_in_dbm,
+    quadrature_figures,
     read_table,
+    reflection_db,
     settle_time,
     state_errors,
     states_ok,
@@ -400,11 +402,27 @@ def test_noise_figure():
 
 # ---- states and function benches -------------------------------------
 
+STATES_COLUMNS = ["state", "s21_re", "s21_im", "vs_re", "vs_im",
+                  "vin_re", "vin_im", "iin_re", "iin_im"]
+
+
+def states_case(directory, s21, impedance, seed, current_scale=1.0):
+    # 1 V differential EMF behind 100 ohm into each state's impedance
+    source = np.full(16, 1.0 + 0.0j)
+    current = source / (impedance + 100.0)
+    voltage = impedance * current
+    current = current_scale * current
+    order = np.random.default_rng(seed).permutation(16)
+    columns = [K]
+    for phasor in (s21, source, voltage, current):
+        columns += [phasor.real, phasor.imag]
+    write_table(directory / "states.txt", STATES_COLUMNS,
+                [column[order] for column in columns])
+
+
 def test_states_bench(tmp_path):
     s21 = 0.6 * code_phasors() / 15.0 * np.exp(1j * math.radians(-130.0))
-    order = np.random.default_rng(31).permutation(16)
-    write_table(tmp_path / "states.txt", ["state", "s21_re", "s21_im"],
-                [K[order], s21.real[order], s21.imag[order]])
+    states_case(tmp_path, s21, np.full(16, 100.0 + 0.0j), seed=31)
 
     code, figures = run_cli("states", tmp_path)
     assert code == 0
@@ -415,6 +433,97 @@ def test_states_bench(tmp_path):
     assert figures["mean_gain_db"] == pytest.approx(gain.mean(), abs=1e-5)
     assert figures["mean_step_deg"] == pytest.approx(22.5, abs=1e-5)
     assert figures["rms_phase_error_deg"] < 0.6
+
+
+def test_states_bench_reflection(tmp_path):
+    # closed forms: 150 ohm reflects 0.2, 50 ohm reflects -1/3
+    impedance = np.full(16, 150.0 + 0.0j)
+    impedance[4] = 50.0
+    impedance[11] = 100.0 - 50.0j
+    states_case(tmp_path, code_phasors() / 15.0, impedance, seed=32)
+
+    code, figures = run_cli("states", tmp_path)
+    assert code == 0
+    assert figures["s11_db_0"] == pytest.approx(20.0 * math.log10(0.2),
+                                                abs=1e-4)
+    assert figures["s11_db_4"] == pytest.approx(20.0 * math.log10(1.0 / 3.0),
+                                                abs=1e-4)
+    gamma = abs(-50.0j / (200.0 - 50.0j))
+    assert figures["s11_db_11"] == pytest.approx(20.0 * math.log10(gamma),
+                                                 abs=1e-4)
+    assert figures["s11_worst_db"] == pytest.approx(-9.5424, abs=1e-4)
+
+
+@pytest.mark.parametrize("current_scale", [2.0, 0.5])
+def test_states_bench_catches_a_factor_of_2(tmp_path, current_scale):
+    # Summing both sides' currents, or halving them twice, would read
+    # 50 ohm as 25 or 100 ohm.
+    states_case(tmp_path, code_phasors() / 15.0, np.full(16, 50.0 + 0.0j),
+                seed=33, current_scale=current_scale)
+    code, figures = run_cli("states", tmp_path)
+    assert code != 0
+    assert figures == {}
+    with pytest.raises(MeasurementError, match="source drop"):
+        reflection_db([1.0], [1.0 / 3.0], [current_scale / 150.0], 100.0)
+
+
+def test_states_bench_fails_on_a_garbled_row(tmp_path):
+    states_case(tmp_path, code_phasors() / 15.0, np.full(16, 80.0 + 0.0j),
+                seed=34)
+    path = tmp_path / "states.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[9].split()
+    fields[6] = "3.1e-0x2"
+    lines[9] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run_cli("states", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+# ---- quadrature ------------------------------------------------------
+
+def test_quadrature_figures():
+    i_alone = 0.5 * np.exp(1j * math.radians(-130.0))
+    q_alone = 0.52 * np.exp(1j * math.radians(-38.0))
+    result = quadrature_figures(i_alone, q_alone)
+    assert result["quadrature_deg"] == pytest.approx(92.0, abs=1e-9)
+    assert result["iq_ratio_db"] == pytest.approx(20.0 * math.log10(1.04),
+                                                  abs=1e-9)
+
+    # -270 degrees wraps to +90
+    wrapped = quadrature_figures(np.exp(1j * math.radians(170.0)),
+                                 np.exp(1j * math.radians(-100.0)))
+    assert wrapped["quadrature_deg"] == pytest.approx(90.0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        quadrature_figures(0.0, 1.0)
+
+
+def quadrature_case(directory, channels, phasors):
+    phasors = np.asarray(phasors)
+    write_table(directory / "quadrature.txt", ["channel", "s21_re", "s21_im"],
+                [channels, phasors.real, phasors.imag])
+
+
+def test_quadrature_bench(tmp_path):
+    i_alone = 0.8 * np.exp(1j * math.radians(150.0))
+    q_alone = 0.78 * np.exp(1j * math.radians(-118.5))
+    quadrature_case(tmp_path, [1, 0], [q_alone, i_alone])
+    code, figures = run_cli("quadrature", tmp_path)
+    assert code == 0
+    assert figures["quadrature_deg"] == pytest.approx(91.5, abs=1e-5)
+    assert figures["iq_ratio_db"] == pytest.approx(
+        20.0 * math.log10(0.78 / 0.8), abs=1e-5)
+    assert figures["i_gain_db"] == pytest.approx(20.0 * math.log10(0.8),
+                                                 abs=1e-5)
+
+
+@pytest.mark.parametrize("channels", [[0, 0], [0, 2], [0]])
+def test_quadrature_bench_needs_both_channels(tmp_path, channels):
+    quadrature_case(tmp_path, channels, np.ones(len(channels)))
+    code, figures = run_cli("quadrature", tmp_path)
+    assert code != 0
+    assert figures == {}
 
 
 def function_case(directory, s21, seed):
@@ -445,7 +554,8 @@ def test_function_bench(tmp_path, flip_q, expected):
 # ---- command line failures -------------------------------------------
 
 def test_cli_fails_on_missing_input(tmp_path):
-    for bench in ("states", "compression", "wakeup", "function"):
+    for bench in ("states", "compression", "wakeup", "function",
+                  "quadrature"):
         code, figures = run_cli(bench, tmp_path)
         assert code != 0
         assert figures == {}
