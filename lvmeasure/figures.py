@@ -181,8 +181,8 @@ def reflection_db(source_v, input_v, input_i, source_ohm):
         raise MeasurementError("no input current")
 
     # The source EMF must equal the port voltage plus the drop on the
-    # source resistance. A current taken from one side only, or summed
-    # over both sides, is off by a factor of 2 and fails here.
+    # source resistance. A current summed over both sides, or a voltage
+    # taken from one side only, is off by a factor of 2 and fails here.
     drop = source - voltage - source_ohm * current
     worst = float(np.max(np.abs(drop) / np.abs(source)))
     if worst > KVL_TOLERANCE:

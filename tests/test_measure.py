@@ -456,8 +456,8 @@ def test_states_bench_reflection(tmp_path):
 
 @pytest.mark.parametrize("current_scale", [2.0, 0.5])
 def test_states_bench_catches_a_factor_of_2(tmp_path, current_scale):
-    # Summing both sides' currents, or halving them twice, would read
-    # 50 ohm as 25 or 100 ohm.
+    # A current summed over both sides, or halved once too often, would
+    # read 50 ohm as 25 or 100 ohm.
     states_case(tmp_path, code_phasors() / 15.0, np.full(16, 50.0 + 0.0j),
                 seed=33, current_scale=current_scale)
     code, figures = run_cli("states", tmp_path)
