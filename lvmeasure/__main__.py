@@ -11,6 +11,7 @@ from .benches import (
     measure_function,
     measure_mismatch,
     measure_pga,
+    measure_quadrature,
     measure_states,
     measure_wakeup,
 )
@@ -23,6 +24,7 @@ BENCHES = {
     "function":    measure_function,
     "pga":         measure_pga,
     "mismatch":    measure_mismatch,
+    "quadrature":  measure_quadrature,
 }
 
 
