@@ -13,13 +13,13 @@ RLIN  LINM    RF_INN 8.16
 * ---- I sections, at -45 degrees ---------------------------------------
 * C_I and C_Q are solved with the PGA's gate node as load, so their ratio
 * is well above the unloaded 5.83. They set S11 as much as R does,
-* because the loaded sections draw less real current than R/2. Both must
-* be trimmed again on the extracted PGA: each femtofarad on a gate node
-* moves the quadrature by about 0.04 degrees.
+* because the loaded sections draw less real current than R/2. Both are
+* trimmed with the extracted PGA in place, because each femtofarad on a
+* gate node moves the quadrature by about 0.04 degrees.
 XRIP  RF_INP  IP     VSS  sky130_fd_pr__res_high_po  W=5.73  L=0.5
 XRIN  RF_INN  IN     VSS  sky130_fd_pr__res_high_po  W=5.73  L=0.5
-XCIP  IP      RF_INN      sky130_fd_pr__cap_mim_m3_1 W=9.85  L=9.85
-XCIN  IN      RF_INP      sky130_fd_pr__cap_mim_m3_1 W=9.85  L=9.85
+XCIP  IP      RF_INN      sky130_fd_pr__cap_mim_m3_1 W=9.62  L=9.62
+XCIN  IN      RF_INP      sky130_fd_pr__cap_mim_m3_1 W=9.62  L=9.62
 
 * ---- Q sections, at +45 degrees ---------------------------------------
 * R from the opposite input puts Q 90 degrees ahead of I. R_Q sits about
@@ -28,8 +28,8 @@ XCIN  IN      RF_INP      sky130_fd_pr__cap_mim_m3_1 W=9.85  L=9.85
 * over the R and C corners.
 XRQP  RF_INN  QP     VSS  sky130_fd_pr__res_high_po  W=5.73  L=1.05
 XRQN  RF_INP  QN     VSS  sky130_fd_pr__res_high_po  W=5.73  L=1.05
-XCQP  QP      RF_INP      sky130_fd_pr__cap_mim_m3_1 W=25.09 L=25.09
-XCQN  QN      RF_INN      sky130_fd_pr__cap_mim_m3_1 W=25.09 L=25.09
+XCQP  QP      RF_INP      sky130_fd_pr__cap_mim_m3_1 W=25.03 L=25.03
+XCQN  QN      RF_INN      sky130_fd_pr__cap_mim_m3_1 W=25.03 L=25.03
 
 * ---- gate coupling and bias -------------------------------------------
 * 10 kohm from VG against 2.3 pF gives the 23 ns time constant that the
