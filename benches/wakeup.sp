@@ -40,7 +40,7 @@ set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save en ready i(VMI) i(VMQ) vdd
+save en ready i_m3 i(VMI) i(VMQ) vdd
 
 * the final value is the mean of the last 100 ns of each run
 op
@@ -51,9 +51,11 @@ echo "$high 100e-9" >> wakeup_params.txt
 
 * ---- run a: WAIT = 24, the floor -------------------------------------
 tran 100p 1.3u 0 500p
+* the MSB line of the I word marks the code release
+let release = v(i_m3)
 let itail_i = i(VMI)
 let itail_q = i(VMQ)
-wrdata wakeup_a.txt en ready itail_i itail_q
+wrdata wakeup_a.txt en ready release itail_i itail_q
 
 * ---- run b: WAIT = 63, the longest count -----------------------------
 alter VW5 dc = $high
@@ -61,8 +63,9 @@ alter VW2 dc = $high
 alter VW1 dc = $high
 alter VW0 dc = $high
 tran 100p 1.8u 0 500p
+let release = v(i_m3)
 let itail_i = i(VMI)
 let itail_q = i(VMQ)
-wrdata wakeup_b.txt en ready itail_i itail_q
+wrdata wakeup_b.txt en ready release itail_i itail_q
 .endc
 .end

@@ -127,18 +127,20 @@ def measure_wakeup(directory):
     for run in RUNS:
         try:
             wave = read_table(directory / f"wakeup_{run}.txt",
-                              ("time", "en", "ready", "itail_i", "itail_q"),
+                              ("time", "en", "ready", "release", "itail_i",
+                               "itail_q"),
                               scale_is_time=True)
             result = wakeup_figures(
                 wave["time"], [wave["itail_i"], wave["itail_q"]],
-                wave["en"], wave["ready"], vdd, final_window,
+                wave["en"], wave["ready"], wave["release"], vdd,
+                final_window,
             )
         except (MeasurementError, OSError) as error:
             errors.append(f"run {run}: {error}")
             continue
         results.append(result)
-        figures[f"settle_ns_{run}"] = result["settle_ns"]
-        figures[f"ready_margin_ns_{run}"] = result["ready_margin_ns"]
+        for name, value in result.items():
+            figures[f"{name}_{run}"] = value
 
     if not errors:
         figures = worst_wakeup(results) | figures

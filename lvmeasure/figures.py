@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from .table import MeasurementError
-from .waveform import crossing_time, settle_time
+from .waveform import crossing_time, excursion, settle_time
 
 STATES            = 16
 STEP_DEG          = 360.0 / STATES
@@ -126,18 +126,26 @@ def p1db_in_dbm(pin_dbm, pout_dbm):
 
 # ---- wake-up ---------------------------------------------------------
 
-def wakeup_figures(t, currents, en, ready, vdd, final_window):
+def wakeup_figures(t, currents, en, ready, release, vdd, final_window):
     if not currents:
         raise MeasurementError("no tail current to judge")
     en_edge = crossing_time(t, en, vdd / 2.0, rising=True)
     ready_edge = crossing_time(t, ready, vdd / 2.0, rising=True)
+    release_edge = crossing_time(t, release, vdd / 2.0, rising=True,
+                                 after=en_edge)
     settled = max(
         settle_time(t, current, en_edge, SETTLE_TOLERANCE, final_window)
         for current in currents
     )
+
+    # release disturbance, worst tail
+    swings = [excursion(t, current, release_edge, final_window)
+              for current in currents]
     return {
-        "settle_ns":       (settled - en_edge) * 1e9,
-        "ready_margin_ns": (ready_edge - settled) * 1e9,
+        "settle_ns":         (settled - en_edge) * 1e9,
+        "ready_margin_ns":   (ready_edge - settled) * 1e9,
+        "release_peak_pct":  100.0 * max(peak for peak, _ in swings),
+        "release_dip_pct":   100.0 * max(dip for _, dip in swings),
     }
 
 
@@ -145,8 +153,10 @@ def worst_wakeup(runs):
     if not runs:
         raise MeasurementError("no wake-up run to judge")
     return {
-        "settle_ns":       max(run["settle_ns"] for run in runs),
-        "ready_margin_ns": min(run["ready_margin_ns"] for run in runs),
+        "settle_ns":         max(run["settle_ns"] for run in runs),
+        "ready_margin_ns":   min(run["ready_margin_ns"] for run in runs),
+        "release_peak_pct":  max(run["release_peak_pct"] for run in runs),
+        "release_dip_pct":   max(run["release_dip_pct"] for run in runs),
     }
 
 

@@ -101,17 +101,8 @@ def crossing_time(t, v, level, rising=True, after=None):
 
 # ---- settling --------------------------------------------------------
 
-def settle_time(t, i, t_start, tolerance=0.03, final_window=None):
-    t, i = _waveform(t, i)
-    if final_window is None or not final_window > 0.0:
-        raise MeasurementError("final window must be a positive time")
-    if not t[0] <= t_start < t[-1] - final_window:
-        raise MeasurementError(
-            f"start {t_start:.6g} s leaves no room for a final window "
-            f"of {final_window:.6g} s before the end at {t[-1]:.6g} s"
-        )
-
-    # final value, time-weighted over the last window
+def _final_value(t, i, final_window):
+    # time-weighted over the last window
     window_start = t[-1] - final_window
     last = t > window_start
     if np.count_nonzero(last) < MIN_WINDOW_POINTS:
@@ -122,6 +113,20 @@ def settle_time(t, i, t_start, tolerance=0.03, final_window=None):
                   / final_window)
     if final == 0.0:
         raise MeasurementError("final value is zero")
+    return final, values
+
+
+def settle_time(t, i, t_start, tolerance=0.03, final_window=None):
+    t, i = _waveform(t, i)
+    if final_window is None or not final_window > 0.0:
+        raise MeasurementError("final window must be a positive time")
+    if not t[0] <= t_start < t[-1] - final_window:
+        raise MeasurementError(
+            f"start {t_start:.6g} s leaves no room for a final window "
+            f"of {final_window:.6g} s before the end at {t[-1]:.6g} s"
+        )
+
+    final, values = _final_value(t, i, final_window)
     band = tolerance * abs(final)
 
     # steady at the end
@@ -139,3 +144,22 @@ def settle_time(t, i, t_start, tolerance=0.03, final_window=None):
     k = outside[-1]
     edge = final + math.copysign(band, i[k] - final)
     return float(t[k] + (edge - i[k]) / (i[k + 1] - i[k]) * (t[k + 1] - t[k]))
+
+
+# ---- excursion -------------------------------------------------------
+
+def excursion(t, i, t_start, final_window):
+    t, i = _waveform(t, i)
+    if final_window is None or not final_window > 0.0:
+        raise MeasurementError("final window must be a positive time")
+    if not t[0] <= t_start < t[-1] - final_window:
+        raise MeasurementError(
+            f"start {t_start:.6g} s leaves no room for a final window "
+            f"of {final_window:.6g} s before the end at {t[-1]:.6g} s"
+        )
+    final, _ = _final_value(t, i, final_window)
+
+    # Raw samples from the start to the end of the record, as fractions
+    # of the final value, so the sign of the current does not matter.
+    relative = i[t >= t_start] / final - 1.0
+    return float(relative.max()), float(-relative.min())

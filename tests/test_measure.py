@@ -24,6 +24,7 @@ from lvmeasure import (
     wakeup_figures,
     worst_wakeup,
 )
+from lvmeasure.waveform import excursion
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -330,47 +331,118 @@ def edge(t, at, vdd, rise=10e-9):
     return vdd * np.clip((t - at) / rise + 0.5, 0.0, 1.0)
 
 
-def wakeup_run(t, vdd, taus, ready_at, t_enable=100e-9):
+def release_swing(t, at, final, peak, dip):
+    # a spike 2 ns wide, then a dip 40 ns wide, apexes on grid points
+    spike = np.clip(1.0 - np.abs(t - at) / 1e-9, 0.0, None)
+    trough = np.clip(1.0 - np.abs(t - at - 30e-9) / 20e-9, 0.0, None)
+    return final * (peak * spike - dip * trough)
+
+
+def wakeup_run(t, vdd, taus, ready_at, t_enable=100e-9, swings=None):
     en = edge(t, t_enable, vdd)
     ready = edge(t, ready_at, vdd)
+    release_at = ready_at - 80e-9
+    release = edge(t, release_at, vdd, rise=0.2e-9)
     currents = [tail_current(t, t_enable, 1e-3, tau) for tau in taus]
-    return currents, en, ready
+    for current, (peak, dip) in zip(currents, swings or []):
+        current += release_swing(t, release_at + 5e-9, 1e-3, peak, dip)
+    return currents, en, ready, release
 
 
 @pytest.mark.parametrize("taus", [(50e-9, 80e-9), (80e-9, 50e-9)])
 def test_wakeup_takes_the_slower_current(taus):
     t = settle_grid()
-    currents, en, ready = wakeup_run(t, 1.62, taus, ready_at=800e-9)
-    result = wakeup_figures(t, currents, en, ready, 1.62, 200e-9)
+    currents, en, ready, release = wakeup_run(t, 1.62, taus, ready_at=800e-9)
+    result = wakeup_figures(t, currents, en, ready, release, 1.62, 200e-9)
     settle_ns = 80.0 * math.log(1.0 / 0.03)
     assert result["settle_ns"] == pytest.approx(settle_ns, abs=0.1)
     assert result["ready_margin_ns"] == pytest.approx(700.0 - settle_ns,
                                                       abs=0.1)
 
 
+@pytest.mark.parametrize("swings", [((0.021, 0.004), (0.008, 0.013)),
+                                    ((0.008, 0.013), (0.021, 0.004))])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_release_peak_and_dip_of_the_worse_tail(swings, sign):
+    t = settle_grid()
+    currents, en, ready, release = wakeup_run(
+        t, 1.8, (40e-9, 40e-9), ready_at=800e-9, swings=swings)
+    result = wakeup_figures(t, [sign * current for current in currents],
+                            en, ready, release, 1.8, 200e-9)
+
+    # The spike is one sample wide at its apex, so any average hides it.
+    assert result["release_peak_pct"] == pytest.approx(2.1, abs=1e-4)
+    assert result["release_dip_pct"] == pytest.approx(1.3, abs=1e-4)
+    assert result["settle_ns"] == pytest.approx(40.0 * math.log(1.0 / 0.03),
+                                                abs=0.1)
+
+
+def test_release_before_the_settled_tail_counts_the_rest():
+    t = settle_grid()
+    currents, en, ready, release = wakeup_run(t, 1.8, (120e-9, 40e-9),
+                                              ready_at=500e-9)
+    result = wakeup_figures(t, currents, en, ready, release, 1.8, 200e-9)
+    rest = math.exp(-(420e-9 - 100e-9) / 120e-9)
+    assert result["release_dip_pct"] == pytest.approx(100.0 * rest, rel=0.01)
+    assert result["release_peak_pct"] < 0.01
+
+
+def test_release_needs_a_code_edge():
+    t = settle_grid()
+    currents, en, ready, _ = wakeup_run(t, 1.8, (40e-9, 40e-9), 800e-9)
+    with pytest.raises(MeasurementError, match="no rising crossing"):
+        wakeup_figures(t, currents, en, ready, np.zeros_like(t), 1.8, 200e-9)
+    early = edge(t, 50e-9, 1.8)
+    with pytest.raises(MeasurementError, match="no rising crossing"):
+        wakeup_figures(t, currents, en, ready, early, 1.8, 200e-9)
+
+
+def test_excursion_rejects_a_start_in_the_final_window():
+    t = settle_grid()
+    current = tail_current(t, 100e-9, 1e-3, 40e-9)
+    peak, dip = excursion(t, current, 600e-9, 200e-9)
+    assert peak == pytest.approx(0.0, abs=1e-5)
+    assert dip == pytest.approx(0.0, abs=1e-5)
+    with pytest.raises(MeasurementError, match="no room"):
+        excursion(t, current, 1.4e-6, 200e-9)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_wakeup_over_runs(order):
-    runs = [{"settle_ns": 400.0, "ready_margin_ns": 30.0},
-            {"settle_ns": 500.0, "ready_margin_ns": 80.0}][::order]
-    assert worst_wakeup(runs) == {"settle_ns": 500.0, "ready_margin_ns": 30.0}
+    runs = [{"settle_ns": 400.0, "ready_margin_ns": 30.0,
+             "release_peak_pct": 2.4, "release_dip_pct": 0.6},
+            {"settle_ns": 500.0, "ready_margin_ns": 80.0,
+             "release_peak_pct": 1.1, "release_dip_pct": 1.9}][::order]
+    assert worst_wakeup(runs) == {"settle_ns": 500.0, "ready_margin_ns": 30.0,
+                                  "release_peak_pct": 2.4,
+                                  "release_dip_pct": 1.9}
+
+
+WAKEUP_COLUMNS = ["time", "en", "ready", "release", "itail_i", "itail_q"]
+
+
+def wakeup_case(directory, runs, ready_at, swings, vdd=1.62):
+    t = settle_grid()
+    for run in "ab":
+        currents, en, ready, release = wakeup_run(
+            t, vdd, runs[run], ready_at[run], swings=swings[run])
+        write_table(directory / f"wakeup_{run}.txt", WAKEUP_COLUMNS,
+                    [t, en, ready, release, -currents[0], -currents[1]])
+    write_table(directory / "wakeup_params.txt", ["vdd", "final_window"],
+                [[vdd], [200e-9]])
 
 
 @pytest.mark.parametrize("slow_run", ["a", "b"])
 def test_wakeup_bench(tmp_path, slow_run):
-    t = settle_grid()
-    vdd = 1.62
     runs = {"a": (40e-9, 60e-9), "b": (90e-9, 30e-9)}
-    ready_at = {"a": 900e-9, "b": 600e-9}
+    ready_at = {"a": 1000e-9, "b": 1200e-9}
+    swings = {"a": [(0.012, 0.002), (0.004, 0.017)],
+              "b": [(0.006, 0.009), (0.022, 0.001)]}
     if slow_run == "a":
         runs = {"a": runs["b"], "b": runs["a"]}
         ready_at = {"a": ready_at["b"], "b": ready_at["a"]}
-    names = ["time", "en", "ready", "itail_i", "itail_q"]
-    for run in "ab":
-        currents, en, ready = wakeup_run(t, vdd, runs[run], ready_at[run])
-        write_table(tmp_path / f"wakeup_{run}.txt", names,
-                    [t, en, ready, -currents[0], -currents[1]])
-    write_table(tmp_path / "wakeup_params.txt", ["vdd", "final_window"],
-                [[vdd], [200e-9]])
+        swings = {"a": swings["b"], "b": swings["a"]}
+    wakeup_case(tmp_path, runs, ready_at, swings)
 
     code, figures = run_cli("wakeup", tmp_path)
     assert code == 0
@@ -380,11 +452,47 @@ def test_wakeup_bench(tmp_path, slow_run):
     assert figures[f"settle_ns_{slow_run}"] == pytest.approx(slow, abs=0.1)
     assert figures[f"settle_ns_{other}"] == pytest.approx(fast, abs=0.1)
     assert figures[f"ready_margin_ns_{slow_run}"] == pytest.approx(
-        500.0 - slow, abs=0.1)
+        1100.0 - slow, abs=0.1)
     assert figures[f"ready_margin_ns_{other}"] == pytest.approx(
-        800.0 - fast, abs=0.1)
+        900.0 - fast, abs=0.1)
     assert figures["settle_ns"] == pytest.approx(slow, abs=0.1)
-    assert figures["ready_margin_ns"] == pytest.approx(500.0 - slow, abs=0.1)
+    assert figures["ready_margin_ns"] == pytest.approx(900.0 - fast, abs=0.1)
+
+    assert figures[f"release_peak_pct_{slow_run}"] == pytest.approx(2.2, abs=0.01)
+    assert figures[f"release_dip_pct_{slow_run}"] == pytest.approx(0.9, abs=0.01)
+    assert figures[f"release_peak_pct_{other}"] == pytest.approx(1.2, abs=0.01)
+    assert figures[f"release_dip_pct_{other}"] == pytest.approx(1.7, abs=0.01)
+    assert figures["release_peak_pct"] == pytest.approx(2.2, abs=0.01)
+    assert figures["release_dip_pct"] == pytest.approx(1.7, abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["no_release_column", "release_stuck",
+                                    "truncated_run"])
+def test_wakeup_bench_fails_on_a_bad_run(tmp_path, garble):
+    runs = {"a": (40e-9, 60e-9), "b": (90e-9, 30e-9)}
+    ready_at = {"a": 900e-9, "b": 600e-9}
+    swings = {"a": [(0.012, 0.002)], "b": [(0.006, 0.009)]}
+    wakeup_case(tmp_path, runs, ready_at, swings)
+    path = tmp_path / "wakeup_b.txt"
+    table = read_table(path, WAKEUP_COLUMNS, scale_is_time=True)
+    if garble == "no_release_column":
+        names = [name for name in WAKEUP_COLUMNS if name != "release"]
+        write_table(path, names, [table[name] for name in names])
+    elif garble == "release_stuck":
+        write_table(path, WAKEUP_COLUMNS,
+                    [np.zeros_like(table["time"]) if name == "release"
+                     else table[name] for name in WAKEUP_COLUMNS])
+    else:
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:-1] + [lines[-1][:20]]) + "\n")
+
+    code, figures = run_cli("wakeup", tmp_path)
+    assert code != 0
+    assert "release_peak_pct_a" in figures
+    assert not any(name.endswith("_b") for name in figures)
+    for name in ("settle_ns", "ready_margin_ns", "release_peak_pct",
+                 "release_dip_pct"):
+        assert name not in figures
 
 
 # ---- noise -----------------------------------------------------------
