@@ -46,26 +46,31 @@ mismatch: build gds
 
 # The variant is patched into a copy of the tracked sources, which share
 # the drawn cell's GDS with the product because the patch leaves the cell
-# alone.
+# alone. The variant misses rows by design, so only a missing figure fails
+# the target.
 technique: build gds
 	rm -rf build/technique
 	mkdir -p $(TECHNIQUE_COPY)/build
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C $(TECHNIQUE_COPY)
 	cp -r build/gds $(TECHNIQUE_COPY)/build/
 	patch -d $(TECHNIQUE_COPY) -p1 --quiet < $(TECHNIQUE_PATCH)
-	@status=0; \
-	for variant in with without; do \
+	@for variant in with without; do \
 	    if [ $$variant = with ]; then root=.; else root=$(TECHNIQUE_COPY); fi; \
 	    out=$(CURDIR)/build/technique/$$variant; \
 	    ( cd $$root && \
 	      signoff sim signoff/lowland_vector.toml states --corner tt,fast \
-	          --samples 0 -j $(RUNS_JOBS) --out $$out/states && \
+	          --samples 0 -j $(RUNS_JOBS) --out $$out/states; \
 	      signoff sim signoff/lv_pga.toml pga --corner tt,fast \
-	          --samples 0 -j $(RUNS_JOBS) --out $$out/pga ) || status=1; \
-	done; \
+	          --samples 0 -j $(RUNS_JOBS) --out $$out/pga ) > $$out.log 2>&1; \
+	done
+	@status=0; \
 	for variant in with without; do \
 	    echo "dummy cascodes: $$variant"; \
-	    grep -h -E '^(phase_error|phase_spread|gain_error|gain),' \
-	        build/technique/$$variant/*/spec/values.csv; \
+	    for row in phase_error gain_error gain phase_spread; do \
+	        for corner in tt fast; do \
+	            grep -h -E "^$$row,$$corner," build/technique/$$variant/*/spec/values.csv \
+	                || { echo "error: no $$row at $$corner, see build/technique/$$variant.log"; status=1; }; \
+	        done; \
+	    done; \
 	done; \
 	exit $$status
