@@ -61,7 +61,7 @@ technique: build gds
 	      signoff sim signoff/lowland_vector.toml states --corner tt,fast \
 	          --samples 0 -j $(RUNS_JOBS) --out $$out/states; \
 	      signoff sim signoff/lv_pga.toml pga --corner tt,fast \
-	          --samples 0 -j $(RUNS_JOBS) --out $$out/pga ) > $$out.log 2>&1; \
+	          --samples 0 -j $(RUNS_JOBS) --out $$out/pga ) > $$out.log 2>&1 || true; \
 	done
 	@status=0; \
 	for variant in with without; do \
