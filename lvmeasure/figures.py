@@ -25,12 +25,12 @@ def wrap_deg(angle):
     return 180.0 - np.mod(180.0 - np.asarray(angle, dtype=float), 360.0)
 
 
-def _state_values(values, what):
+def _state_values(values, what, count=STATES, items="states"):
     values = np.asarray(values, dtype=float)
-    if values.shape != (STATES,):
+    if values.shape != (count,):
         raise MeasurementError(
             f"{what} holds {values.size} values, not one for each of "
-            f"the {STATES} states"
+            f"the {count} {items}"
         )
     if not np.all(np.isfinite(values)):
         raise MeasurementError(f"{what} holds a non-finite value")
@@ -83,14 +83,7 @@ def states_ok(phase_deg, tolerance_deg=STEP_DEG / 2.0):
 # ---- magnitude codes of one PGA --------------------------------------
 
 def phase_spread_deg(phase_deg):
-    phase = np.asarray(phase_deg, dtype=float)
-    if phase.shape != (CODES,):
-        raise MeasurementError(
-            f"phase holds {phase.size} values, not one for each of the "
-            f"{CODES} magnitude codes"
-        )
-    if not np.all(np.isfinite(phase)):
-        raise MeasurementError("phase holds a non-finite value")
+    phase = _state_values(phase_deg, "phase", CODES, "magnitude codes")
 
     # spread about the circular mean, so a cluster astride 180 degrees
     # is not read as a full turn

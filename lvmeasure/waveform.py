@@ -116,7 +116,7 @@ def _final_value(t, i, final_window):
     return final, values
 
 
-def settle_time(t, i, t_start, tolerance=0.03, final_window=None):
+def _windowed(t, i, t_start, final_window):
     t, i = _waveform(t, i)
     if final_window is None or not final_window > 0.0:
         raise MeasurementError("final window must be a positive time")
@@ -125,7 +125,11 @@ def settle_time(t, i, t_start, tolerance=0.03, final_window=None):
             f"start {t_start:.6g} s leaves no room for a final window "
             f"of {final_window:.6g} s before the end at {t[-1]:.6g} s"
         )
+    return t, i
 
+
+def settle_time(t, i, t_start, tolerance=0.03, final_window=None):
+    t, i = _windowed(t, i, t_start, final_window)
     final, values = _final_value(t, i, final_window)
     band = tolerance * abs(final)
 
@@ -149,14 +153,7 @@ def settle_time(t, i, t_start, tolerance=0.03, final_window=None):
 # ---- excursion -------------------------------------------------------
 
 def excursion(t, i, t_start, final_window):
-    t, i = _waveform(t, i)
-    if final_window is None or not final_window > 0.0:
-        raise MeasurementError("final window must be a positive time")
-    if not t[0] <= t_start < t[-1] - final_window:
-        raise MeasurementError(
-            f"start {t_start:.6g} s leaves no room for a final window "
-            f"of {final_window:.6g} s before the end at {t[-1]:.6g} s"
-        )
+    t, i = _windowed(t, i, t_start, final_window)
     final, _ = _final_value(t, i, final_window)
 
     # Raw samples from the start to the end of the record, as fractions
