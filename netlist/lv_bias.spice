@@ -31,7 +31,7 @@ XMP0  PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=5
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPG  VG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=6
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPC  VCAS  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=20
+XMPC  VCAS  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=5
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPM  VCMB  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=10
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -45,20 +45,21 @@ XRT   RTD   VG    VSS   VSS   sky130_fd_pr__nfet_01v8  W=3.2  L=0.15  nf=1
 +     ad=0.93 as=0.93 pd=6.98 ps=6.98
 
 * ---- VCAS, cascode replica -------------------------------------------
-* 200 uA at the PGA cascodes' density (18.75 uA/um). The 1.5 kohm
-* source resistor sets the transconductor drains near 0.25 V.
-XCR   VCAS  VCAS  CRS   VSS   sky130_fd_pr__nfet_01v8  W=10.7 L=0.15  nf=2
-+     ad=1.55 as=3.10 pd=11.28 ps=22.56
-XRCR  CRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=3.5
-* reservoir: a release of the 45-degree word draws about 0.35 pC
-XCRES VCAS  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30  m=10
+* Biases only the replica's cascode now that the gate lines are driven
+* by the control blocks. 50 uA at the PGA cascodes' density
+* (18.75 uA/um); the source resistor puts the replica drain where the
+* control blocks put the transconductor drains.
+XCR   VCAS  VCAS  CRS   VSS   sky130_fd_pr__nfet_01v8  W=2.7  L=0.15  nf=1
++     ad=0.78 as=0.78 pd=6.98 ps=6.98
+XRCR  CRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
+XCRES VCAS  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30
 
 * ---- VCMB, combiner replica ------------------------------------------
 * 100 uA at the combiner's density (10.8 uA/um). The 5 kohm source
 * resistor sets the summing nodes near 0.5 V.
 XMR   VCMB  VCMB  MRS   VSS   sky130_fd_pr__nfet_01v8  W=9.2  L=0.15  nf=2
 +     ad=1.33 as=2.67 pd=9.78 ps=19.56
-XRMR  MRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=14.2
+XRMR  MRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=16
 XCMB  VCMB  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30  m=3
 
 * ---- power-down clamps ------------------------------------------------

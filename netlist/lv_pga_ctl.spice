@@ -1,29 +1,72 @@
 * ----------------------------------------------------------------------
-* lv_pga_ctl.spice  sign-magnitude decode and cascode gate drivers
+* lv_pga_ctl.spice  sign-magnitude decode and current-steered gate lines
 * ----------------------------------------------------------------------
+* Each gate line is a diode fed by its own current. A handover moves a
+* sink from one line to another, so the two line currents always add up
+* to one line current and the cascodes pass the slot current from one
+* line to the other with neither overlap nor gap. An off line rests at a
+* clamp level just below conduction, so it needs little charge to turn
+* on, and a delayed keeper holds it there once it has been off for about
+* 20 ns, whatever the mismatch of its pull-up against its sink.
 
-* ---- line driver, one slot --------------------------------------------
-* A line may only fall once another line of its group is up, so the lines
-* make before they break and a transconductor drain never follows a
-* falling line down. The strong pull-up from VCAS sets how fast a line
-* turns on; the interlocked pull-down sets the overlap. The long keeper
-* holds a line low when no other line is up (bias off). The pull-up's
-* gate overlap couples its input edge into a line that is turning off,
-* which lifts that line's cascode sources, so the pull-up is kept small
-* and its input swings to VCAS only.
-.subckt lv_pga_ctl_driver IN LINE OTHER1 OTHER2 VCAS VDD VSS
-* a line carries two full cascode gates of its slot, 12 fF at Cgg 0.74 fF/um
-XMP   LINE  IN     VCAS  VCAS  sky130_fd_pr__pfet_01v8  W=3    L=0.15  nf=1
-+     ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN   LINE  IN     STACK VSS   sky130_fd_pr__nfet_01v8  W=0.42 L=0.5   nf=1
-+     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XML1  STACK OTHER1 VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.42 L=0.5   nf=1
-+     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XML2  STACK OTHER2 VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.42 L=0.5   nf=1
-+     ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMK   STACK VDD    VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.42 L=4     nf=1
-+     ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends lv_pga_ctl_driver
+* ---- gate line, one slot ---------------------------------------------
+* The diode copies the slot's cascodes at their own density
+* (18.75 uA/um at L=0.15), so an on line sits one cascode VGS above SRC
+* and the transconductor drains sit near SRC. The clamp follower holds
+* an off line at VCL less one VGS, the clamp level below.
+.subckt lv_pga_ctl_line LINE SRC PG VCL VDD VSS slots=1
+* one 9 uA unit of the mirror a slot, L=1 for the match with the sink
+XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m={slots}
++     ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 9 uA in W=0.5: the cascodes' 18.75 uA/um
+XRD   LINE  LINE  SRC   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots}
++     ad=0.15 as=0.15 pd=1.58 ps=1.58
+* clamp follower at the keeper's 1 uA: 0.5 uA/um, the density of XFR
+XCL   VDD   VCL   LINE  VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.15  nf=1  m={slots}
++     ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends lv_pga_ctl_line
+
+* ---- sink steered between two lines ----------------------------------
+* A reference of one line current is steered between two mirrors whose
+* outputs sink line A or line B, so the two sinks always add up to the
+* reference. The output mirrors are 3 % wider than their diodes, so a
+* sunk line always falls to the clamp level rather than keeping part of
+* its current; the 3 % is the gap a handover leaves between the lines.
+.subckt lv_pga_ctl_steer A B GA GB PG VDD VSS slots=1
+* same unit as the pull-up
+XREF  X     PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m={slots}
++     ad=1.45 as=1.45 pd=10.58 ps=10.58
+* switches, short for speed; they steer fully, so their match is free
+XSA   NA    GA    X     VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  m={slots}
++     ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB   NB    GB    X     VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  m={slots}
++     ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirrors, L=2 to hold the ratio with the drains at the line levels
+XDA   NA    NA    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1  m={slots}
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKA   A     NA    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1.03 L=2     nf=1  m={slots}
++     ad=0.30 as=0.30 pd=2.64 ps=2.64
+XDB   NB    NB    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1  m={slots}
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKB   B     NB    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1.03 L=2     nf=1  m={slots}
++     ad=0.30 as=0.30 pd=2.64 ps=2.64
+.ends lv_pga_ctl_steer
+
+* ---- steering gate drive ---------------------------------------------
+* The gate swings only between VSS and VO, so the steering pair's
+* common source stays within the reference's headroom at 1.62 V. The
+* RC of about 4 ns spreads the handover, so the incoming line charges
+* while the outgoing one is still conducting. Most of the C is the
+* steering pfet's own gate, so a gate that rises draws little charge
+* from VO.
+.subckt lv_pga_ctl_drive ON OFF GATE VO VSS slots=1
+XMU   VO    ON    Y     VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots}
++     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMD   Y     OFF   VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots}
++     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRG   Y     GATE  VSS   sky130_fd_pr__res_high_po  W=0.35  L=450  m={slots}
+XCG   GATE  VSS         sky130_fd_pr__cap_mim_m3_1  W=2  L=2  m={slots}
+.ends lv_pga_ctl_drive
 
 * ---- gates at VDD -----------------------------------------------------
 .subckt lv_pga_ctl_nand A B Y VDD VSS
@@ -44,31 +87,129 @@ XMN   Y     A     VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1
 +     ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends lv_pga_ctl_inv
 
+* ---- delayed keeper ---------------------------------------------------
+* OFF high means the line is to be off. The keeper sinks 1 uA a slot, more
+* than a pull-up can exceed its sink by mismatch, so the clamp follower
+* holds the line at the clamp level. It engages about 20 ns after OFF
+* rises, when the handover is over, and lets go as soon as OFF falls.
+.subckt lv_pga_ctl_keep OFF LINE VKB VDD VSS slots=1
+* 20 ns: about 110 kohm of res_high_po against 0.2 pF
+XRK   OFF   OFFD  VSS   sky130_fd_pr__res_high_po  W=0.35  L=120
+XCK   OFFD  VSS         sky130_fd_pr__cap_mim_m3_1  W=10  L=10
+XNK   OFF   OFFD  KB    VDD   VSS       lv_pga_ctl_nand
+XIK   KB    K     VDD   VSS             lv_pga_ctl_inv
+* switch, minimum size
+XMKS  LINE  K     KS    VSS   sky130_fd_pr__nfet_01v8  W=0.42  L=0.15  nf=1  m={slots}
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1 uA from VKB: a tenth of the XKBD diode's W/L
+XMKI  KS    VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.42  L=4     nf=1  m={slots}
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends lv_pga_ctl_keep
+
 * ---- one magnitude bit ------------------------------------------------
-* P = M and not S, N = M and S, D = not M. The gates that drive the line
-* drivers run from VCAS.
-.subckt lv_pga_ctl_bit M S SB P N D VCAS VDD VSS slots=1
-XNP   M     SB    PB    VCAS VSS  lv_pga_ctl_nand
-XNN   M     S     NB    VCAS VSS  lv_pga_ctl_nand
-XI1   M     MB    VDD   VSS       lv_pga_ctl_inv
-XI2   MB    DB    VCAS  VSS       lv_pga_ctl_inv
-XDP   PB    P  N  D  VCAS VDD VSS  lv_pga_ctl_driver  m={slots}
-XDN   NB    N  P  D  VCAS VDD VSS  lv_pga_ctl_driver  m={slots}
-XDD   DB    D  P  N  VCAS VDD VSS  lv_pga_ctl_driver  m={slots}
+* P = M and not S, N = M and S, D = not M. The P/D steer sinks P unless
+* P is on, then D; the N/D steer does the same for N, so D is sunk
+* exactly when M is set and an off line is always sunk once.
+.subckt lv_pga_ctl_bit M S SB P N D SRC VO PG VCL VKB VDD VSS slots=1
+XNP   M     SB    PB    VDD   VSS       lv_pga_ctl_nand
+XNN   M     S     NB    VDD   VSS       lv_pga_ctl_nand
+XIP   PB    PON   VDD   VSS             lv_pga_ctl_inv
+XIN   NB    NON   VDD   VSS             lv_pga_ctl_inv
+
+* steering gates, high turns a side off
+XGPA  PON   PB    GPA   VO    VSS       lv_pga_ctl_drive  slots={slots}
+XGPB  PB    PON   GPB   VO    VSS       lv_pga_ctl_drive  slots={slots}
+XGNA  NON   NB    GNA   VO    VSS       lv_pga_ctl_drive  slots={slots}
+XGNB  NB    NON   GNB   VO    VSS       lv_pga_ctl_drive  slots={slots}
+
+* lines and steers
+XLP   P     SRC   PG    VCL   VDD   VSS lv_pga_ctl_line   slots={slots}
+XLN   N     SRC   PG    VCL   VDD   VSS lv_pga_ctl_line   slots={slots}
+XLD   D     SRC   PG    VCL   VDD   VSS lv_pga_ctl_line   slots={slots}
+XSP   P     D     GPA   GPB   PG VDD VSS  lv_pga_ctl_steer  slots={slots}
+XSN   N     D     GNA   GNB   PG VDD VSS  lv_pga_ctl_steer  slots={slots}
+
+* keepers, each while its line is to be off
+XKP   PB    P     VKB   VDD   VSS       lv_pga_ctl_keep   slots={slots}
+XKN   NB    N     VKB   VDD   VSS       lv_pga_ctl_keep   slots={slots}
+XKD   M     D     VKB   VDD   VSS       lv_pga_ctl_keep   slots={slots}
+
 * wiring estimate
 CWPB  PB    VSS   2f
 CWNB  NB    VSS   2f
-CWDB  DB    VSS   2f
 .ends lv_pga_ctl_bit
 
 * ---- decoder ----------------------------------------------------------
 .subckt lv_pga_ctl S M3 M2 M1 M0 P3 P2 P1 P0 N3 N2 N1 N0 D3 D2 D1 D0
 + VCAS VDD VSS
 XIS   S     SB    VDD   VSS  lv_pga_ctl_inv
-XB0   M0 S SB P0 N0 D0 VCAS VDD VSS  lv_pga_ctl_bit  slots=1
-XB1   M1 S SB P1 N1 D1 VCAS VDD VSS  lv_pga_ctl_bit  slots=2
-XB2   M2 S SB P2 N2 D2 VCAS VDD VSS  lv_pga_ctl_bit  slots=4
-XB3   M3 S SB P3 N3 D3 VCAS VDD VSS  lv_pga_ctl_bit  slots=8
+XB0   M0 S SB P0 N0 D0 SRC VO PG VCL VKB VDD VSS  lv_pga_ctl_bit  slots=1
+XB1   M1 S SB P1 N1 D1 SRC VO PG VCL VKB VDD VSS  lv_pga_ctl_bit  slots=2
+XB2   M2 S SB P2 N2 D2 SRC VO PG VCL VKB VDD VSS  lv_pga_ctl_bit  slots=4
+XB3   M3 S SB P3 N3 D3 SRC VO PG VCL VKB VDD VSS  lv_pga_ctl_bit  slots=8
+
+* ---- current reference ----------------------------------------------
+* A copy of the VCAS replica at its own density and source resistor
+* carries the replica's 50 uA, which the pfet diode turns into the gate
+* of every pull-up and reference here (five 10 uA units of W=5, L=1).
+* In power-down VCAS is at VSS, so PG rises to VDD and every current
+* here stops.
+XRN   PG    VCAS  RNS   VSS   sky130_fd_pr__nfet_01v8  W=2.7  L=0.15  nf=1
++     ad=0.78 as=0.78 pd=6.98 ps=6.98
+XRNR  RNS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
+XRP   PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m=5
++     ad=1.45 as=1.45 pd=10.58 ps=10.58
+CWPG  PG    VSS   20f
+
+* ---- common source of the line diodes --------------------------------
+* The line currents of the PGA return through one resistor, so SRC and
+* with it the transconductor drains sit near 0.25 V at tt. The capacitor
+* holds SRC while a handover moves charge between the lines.
+XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=5.2
+XCS   SRC   VSS         sky130_fd_pr__cap_mim_m3_1  W=70  L=70
+
+* ---- steering gate level ---------------------------------------------
+* VO sits one weak pfet drop below the steering pair's common source,
+* taken from a one-slot copy of an on side, so the side turned off
+* stays off by a margin that follows the pfet threshold over corners.
+XVR   XR    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m=2
++     ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVS   NR    VSS   XR    VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1
++     ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVN   NR    NR    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 8 uA in W=320, deep in weak inversion; the 57 kohm load and the
+* diode's gm settle VO in about 5 ns, at wake-up and after a release.
+* The replica's pull-up is doubled so that XVS still carries about one
+* line current
+XVP   VO    VO    XR    VDD   sky130_fd_pr__pfet_01v8  W=320  L=0.15  nf=32
++     ad=46.4 as=49.3 pd=329.3 ps=350.0
+XRVO  VO    VSS   VSS   sky130_fd_pr__res_high_po  W=0.35  L=62
+XCVO  VO    VSS         sky130_fd_pr__cap_mim_m3_1  W=20  L=20
+
+* ---- keeper bias -----------------------------------------------------
+* one 10 uA unit into a diode of ten times the keeper's W/L
+XKBP  VKB   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1
++     ad=1.45 as=1.45 pd=10.58 ps=10.58
+XKBD  VKB   VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=4.2  L=4     nf=1
++     ad=1.22 as=1.22 pd=8.98 ps=8.98
+
+* ---- clamp level -----------------------------------------------------
+* VE is a line diode at 1/1500 of its on density (5 uA in 800 units),
+* where its cascodes carry about 0.07 % of a slot's current, so a held
+* line costs little gain. VCL is VE plus the clamp follower's VGS at its
+* own density (5 uA in 20 units, as XCL at the keeper's 1 uA). The
+* margin below conduction also sets how far an incoming line must rise
+* before its cascodes take current. 5 uA charges VCL and VE within the
+* wake-up.
+XEP   VCL   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=2.5  L=1     nf=1
++     ad=0.73 as=0.73 pd=5.58 ps=5.58
+XFR   VCL   VCL   VE    VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m=20
++     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRE   VE    VE    SRC   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m=800
++     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XCCL  VCL   VSS         sky130_fd_pr__cap_mim_m3_1  W=5  L=5
+
 * wiring estimate
 CWS   S     VSS   5f
 CWSB  SB    VSS   5f
