@@ -3,11 +3,16 @@ Design review
 
 The plan of the phase shifter was reviewed before any circuit was drawn,
 by working concrete cases through it at the worst corner. A second reading
-of the plan against the specification added cases C1 to C3. The table
-below keeps each fault that held, its severity, what was done about it,
-and the test or sign-off row that covers it now. A row marked pending
-names a part that is not built yet. Figures measured on the design come
-from the sign-off run of 2026-12-20, on the schematic.
+of the plan against the specification added cases C1 to C3. The first
+landed circuit was then measured again at the corners and crossings
+(cases L1 to L5), and the plan of the drawn PGA was read against the
+landed netlists (cases D1 to D5). The table below keeps each fault that
+held, its severity, what was done about it, and the test or sign-off row
+that covers it now. A row marked pending names a part that is not built
+yet. Figures of cases R and C come from the sign-off run of 2026-12-20 on
+the schematic. Figures of cases L and D come from the runs of 2026-12-21 with both
+PGA channels simulated from the extracted drawn cell, named in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +105,9 @@ from the sign-off run of 2026-12-20, on the schematic.
      - A configuration of kind analog for lv_pga, with its layout, DRC,
        LVS and the layout fault. The binding rows and the model
        comparison load the extracted I-channel PGA.
-     - pending, not built yet
+     - signoff/lv_pga.toml (DRC, LVS, extraction, row phase_spread and
+       the missing_contact fault). Every row of the macro loads the
+       extracted cell in both channels. The model comparison is pending.
    * - C2
      - With WAIT = 63 at the slow corner the codes are released about
        1.3 us after EN, so a release disturbance above 3 % puts the
@@ -119,3 +126,98 @@ from the sign-off run of 2026-12-20, on the schematic.
        sign-off.
      - rows phase_error_fast_low_supply, gain_error_fast_low_supply,
        gain_fast_low_supply and compression_fast_low_supply
+   * - L1
+     - Releasing the 45-degree word at fast corners moves each tail current
+       by +3.6 % and -2.6 %, and by -3.8 % at ff, -40 C, 1.62 V, so with
+       WAIT = 63 the tails settle 1306 ns after EN.
+     - high
+     - Each gate line is a diode at the cascodes' density fed by its own
+       current, and a handover steers a sink from one line to the other,
+       so the two lines carry one slot's current between them at every
+       instant. An off line rests at a clamp level just below conduction
+       and a delayed keeper holds it there against mismatch. The release
+       stays within +0.27 % and -1.64 % at tt, slow, fast and the five
+       crossings.
+     - wakeup bench at every corner with WAIT = 24 and 63 (rows
+       wakeup_shortest_wait, wakeup_longest_wait, ready_order_shortest_wait,
+       ready_order_longest_wait, release_peak and release_dip), make
+       crossings
+   * - L2
+     - The quadrature reads 93.9 to 96.7 degrees over the corners, which is
+       most of the RMS phase error.
+     - medium
+     - R_Q about 132 ohm against 101 ohm for R_I makes the loaded
+       quadrature stationary over the R and C corners. C_I and C_Q were
+       trimmed with the extracted PGA in place; the quadrature reads
+       89.1, 90.7 and 90.2 degrees at tt, slow and fast. The I/Q ratio
+       leaves its +/-0.4 dB at two crossings (pending).
+     - quadrature bench at every corner (rows quadrature, iq_ratio at tt
+       and iq_ratio_corners at slow and fast), make crossings
+   * - L3
+     - S11 is -9.4 to -9.7 dB in the worst state at every corner, because
+       the all-pass pair's input resistance is about R/2.
+     - medium
+     - LIN of 5.3 nH and the higher R_Q give a worst S11 of -12.3 to
+       -12.6 dB over the corners and crossings.
+     - states bench at every corner (row input_match), make crossings
+   * - L4
+     - No figure shows what the dummy cascodes buy.
+     - low
+     - The drawn cell's own row holds the code phase spread of one PGA.
+       A variant with the dummy gates tied low and the lines' clamps
+       off, patched into a copy, spreads 54.0 degrees against 1.22 at tt
+       and raises the RMS phase error from 0.63 to 2.07 degrees.
+     - pga bench (row phase_spread in signoff/lv_pga.toml), make
+       technique
+   * - L5
+     - The noise figure stretch row is out of reach. Transconductors,
+       resistors of the quadrature generator and idle dummy cascodes give
+       most of the output noise.
+     - information
+     - None within the five blocks. The stretch row stays printed as
+       missed.
+     - noise bench (stretch row noise_figure)
+   * - D1
+     - The release spike comes from the make-before-break overlap, which
+       doubles a released transconductor's cascode width and lifts its
+       drain by about 50 mV, not from VCAS.
+     - high
+     - The steered handover has no overlap, and VCAS is now a reference
+       only, so no reservoir supplies the rising lines' charge. The peak
+       is at most 0.27 % and the dip at most 1.64 % at tt, slow, fast
+       and the five crossings.
+     - wakeup bench (release_peak_pct and release_dip_pct printed for
+       each run, rows release_peak and release_dip)
+   * - D2
+     - The power bench probes a drain inside the drawn cell, whose name
+       the extraction flattens, so the binding power row would void.
+     - medium
+     - The probe is gone. The benches probe ports of the drawn cell only.
+     - power bench on the extracted cell (row power)
+   * - D3
+     - A layout fault patched into the script would leave the copied GDS
+       unchanged, and a contact with parallel partners would not open a
+       net.
+     - medium
+     - The fault rebuilds the GDS with ``make gds`` and removes the only
+       contact between the LSB slot's dummy-gate strap and its D0 line.
+     - faults check of signoff/lv_pga.toml (missing_contact, caught by
+       LVS)
+   * - D4
+     - The quadrature would be centred on estimated wiring that the
+       layout then replaces, at about 0.036 degrees per femtofarad on each
+       gate node.
+     - medium
+     - The wiring between blocks is estimated in the core netlist (40 fF
+       on each gate node), the input match was mended first, and C_I and
+       C_Q were trimmed last with the extracted cell.
+     - quadrature bench on the extracted cell (rows quadrature, iq_ratio,
+       iq_ratio_corners)
+   * - D5
+     - An interdigitated strip that ends on a drain turns its end dummy
+       into a real device, which LVS keeps.
+     - medium
+     - The transconductor strips end on VSSI. The cascode strips end on
+       an output, so their end dummies sit on separate diffusion with
+       every terminal on VSS.
+     - LVS and DRC of signoff/lv_pga.toml
