@@ -62,9 +62,10 @@ README.
        lines, floats the transconductor drains, so the tail current
        collapses at READY.
      - high
-     - Codes are released four cycles before READY. Lines switch
-       make-before-break through interlocked pull-downs and carry no
-       decoupling. VCAS has one 18 pF MIM reservoir.
+     - Codes are released four cycles before READY. Each gate line is a
+       diode fed by its own current and a code change steers a sink from
+       one line to another (case L1), so no drain floats and no reservoir
+       is drained; the lines carry no decoupling.
      - wakeup bench at slow, 45-degree word (rows wakeup and ready_order)
    * - R6
      - EN falling in WAKE still released the codes about 410 ns later, and

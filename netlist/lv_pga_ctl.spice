@@ -88,9 +88,10 @@ XMN   Y     A     VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1
 .ends lv_pga_ctl_inv
 
 * ---- delayed keeper ---------------------------------------------------
-* OFF high means the line is to be off. The keeper sinks 1 uA a slot, more
-* than a pull-up can exceed its sink by mismatch, so the clamp follower
-* holds the line at the clamp level. It engages about 20 ns after OFF
+* OFF high means the line is to be off. The keeper sinks 1 uA a slot, a
+* ninth of the line current and about three times the spread that
+* mismatch gives a pull-up against its sink by hand, so the clamp
+* follower holds the line at the clamp level. It engages about 20 ns after OFF
 * rises, when the handover is over, and lets go as soon as OFF falls.
 .subckt lv_pga_ctl_keep OFF LINE VKB VDD VSS slots=1
 * 20 ns: about 110 kohm of res_high_po against 0.2 pF

@@ -166,9 +166,10 @@ The steered lines stay, with three changes.
   incoming line starts from there, so it needs little charge before it
   conducts.
 - A keeper sinks 1 uA a slot from each line that is to be off. It engages
-  about 20 ns after the handover and lets go at once. It outweighs any
-  excess of a pull-up over its sink, so mismatch cannot leave an off line
-  conducting, and the clamp follower holds the line at the clamp level.
+  about 20 ns after the handover and lets go at once. At a ninth
+  of the line current it is about three times the spread that mismatch
+  gives a pull-up against its sink, by hand, so an off line does not keep
+  conducting, and the clamp follower holds it at the clamp level.
 
 The clamp level trades gain against the dip. The states bench at tt
 (``signoff sim signoff/lowland_vector.toml states --corner tt --samples
