@@ -304,5 +304,6 @@ The steered gate lines made the two slowest benches 1.7 times slower,
 more than the 1.5 times the design aimed at. The macro's sign-off run of
 2026-12-21 used 176 min of CPU in all; with `-j 5` beside the crossings
 run it took 45 min. `.ci/run` runs both configurations and the tests side
-by side, and the benches are listed longest first, so that the function
-runs start at once.
+by side. In a fresh clone with an empty HOME it took 27 min 35 s on
+2026-12-21, of which the macro's spec check took 1610 s, with 166 min of
+CPU in all.
