@@ -196,12 +196,13 @@ samples at each corner, with the extracted PGA.
 | Mean plus 3 sigma    | 4.60 | 3.88 | 5.25 |
 
 Every sample meets the 6-degree limit, but the design target of 2 degrees
-in every sample is missed everywhere, and the figures are about four times
-those of the landed gate-line drivers (worst 1.04, 1.44 and 1.22 degrees
-in the run of 2026-12-20). Each gate line now sets its own on level
-through its own pull-up and diode, where the landed drivers tied every on
-line to VCAS. The design note "Tail current disturbed by the code release"
-records what was tried; the cause of the worst samples is not found yet.
+in every sample is missed everywhere, and the worst samples are three to
+four and a half times those of the landed gate-line drivers (worst 1.04,
+1.44 and 1.22 degrees in the run of 2026-12-20). Each gate line now sets
+its own on level through its own pull-up and diode, where the landed
+drivers tied every on line to VCAS. The design note "Tail current
+disturbed by the code release" records what was tried; the cause of the
+worst samples is not found yet.
 
 ### 2.6 What the dummy cascodes buy
 
