@@ -52,11 +52,14 @@ XRT   RTD   VG    VSS   VSS   sky130_fd_pr__nfet_01v8  W=3.2  L=0.15  nf=1
 XCR   VCAS  VCAS  CRS   VSS   sky130_fd_pr__nfet_01v8  W=2.7  L=0.15  nf=1
 +     ad=0.78 as=0.78 pd=6.98 ps=6.98
 XRCR  CRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
+* decoupling of a reference that draws no charge at a code change
 XCRES VCAS  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30
 
 * ---- VCMB, combiner replica ------------------------------------------
 * 100 uA at the combiner's density (10.8 uA/um). The 5 kohm source
-* resistor sets the summing nodes near 0.5 V.
+* resistor sets the summing nodes near 0.5 V, about 0.25 V over the
+* transconductor drains that the control's SRC sets, for the cascodes'
+* VDS.
 XMR   VCMB  VCMB  MRS   VSS   sky130_fd_pr__nfet_01v8  W=9.2  L=0.15  nf=2
 +     ad=1.33 as=2.67 pd=9.78 ps=19.56
 XRMR  MRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=16

@@ -179,10 +179,10 @@ XVS   NR    VSS   XR    VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVN   NR    NR    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 8 uA in W=320, deep in weak inversion; the 57 kohm load and the
-* diode's gm settle VO in about 5 ns, at wake-up and after a release.
-* The replica's pull-up is doubled so that XVS still carries about one
-* line current
+* about 8 uA in W=320, deep in weak inversion; with the 57 kohm load and
+* the diode's gm, VO has a time constant of about 5 ns by hand, at
+* wake-up and after a release. The replica's pull-up is doubled so that
+* XVS still carries about one line current.
 XVP   VO    VO    XR    VDD   sky130_fd_pr__pfet_01v8  W=320  L=0.15  nf=32
 +     ad=46.4 as=49.3 pd=329.3 ps=350.0
 XRVO  VO    VSS   VSS   sky130_fd_pr__res_high_po  W=0.35  L=62
