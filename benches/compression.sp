@@ -3,13 +3,14 @@ lowland-vector compression: stepped-power transient at the 45-degree state
 .include fixture.inc
 
 * ---- stepped source ---------------------------------------------------
-* One power step every 24 carrier periods, so that each step starts on a
-* zero crossing of the carrier. Steps are 1 dB apart from -20 dBm of
-* available power, A = sqrt(8 R P) with R = 100 ohm differential.
+* One power step every 16 carrier periods, so that each step starts on a
+* zero crossing of the carrier. Three steps 3 dB apart from -20 dBm set
+* the small-signal gain, then 1 dB steps run from -8 to +7 dBm through
+* compression. A = sqrt(8 R P) with R = 100 ohm differential.
 .param freq   = 2.45e9
-.param tstep  = {24 / freq}
-.param pfirst = -20
-BSRC   src    0      V = sqrt(0.8 * pow(10, (pfirst + floor(time / tstep)) / 10))
+.param tstep  = {16 / freq}
+.func  plevel(k) {k < 3 ? -20 + 3 * k : -11 + k}
+BSRC   src    0      V = sqrt(0.8 * pow(10, plevel(floor(time / tstep)) / 10))
 +                        * sin(2 * pi * freq * time)
 ESP    sp     0      src 0  0.5
 ESN    sn     0      src 0  -0.5
@@ -44,10 +45,10 @@ set wr_singlescale
 set wr_vecnames
 save src outp outn
 
-* 28 steps, -20 to +7 dBm
+* 19 steps, -20 to +7 dBm
 let period = 1 / 2.45e9
-let step = 24 * period
-let stop = 28 * step
+let step = 16 * period
+let stop = 19 * step
 tran 10p $&stop 0 20p
 
 let vsrc = v(src)
@@ -57,10 +58,15 @@ wrdata compression.txt vsrc vout
 * each step is judged over its second half
 echo "step t_start t_stop vsrc_amplitude" > compression_steps.txt
 let k = 0
-while k < 28
+while k < 19
   let t0 = (k + 0.5) * step
   let t1 = (k + 1) * step
-  let amplitude = sqrt(0.8 * 10^((-20 + k) / 10))
+  if k < 3
+    let level = -20 + 3 * k
+  else
+    let level = -11 + k
+  end
+  let amplitude = sqrt(0.8 * 10^(level / 10))
   echo "$&k $&t0 $&t1 $&amplitude" >> compression_steps.txt
   let k = k + 1
 end
