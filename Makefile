@@ -32,7 +32,7 @@ $(BENCHES): build
 	@cat build/signoff/lowland_vector.sim.$@/spec/$@/*/post.log 2>/dev/null || true
 
 # ---- tests and sign-off -----------------------------------------------
-check: test-measure cosim-smoke
+check: test-measure cosim-smoke logic-check
 
 signoff: build
 	signoff run $(CONFIG)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# logic.mk  sequencer co-simulation, synthesis and smoke runs
+# logic.mk  sequencer co-simulation, synthesis, benches and smoke runs
 # ----------------------------------------------------------------------
 
 # The including Makefile keeps its own default goal.
@@ -21,7 +21,13 @@ LOGIC_SYNTH_DIR   := $(LOGIC_ROOT)/build/synth
 LOGIC_NETLIST     := $(LOGIC_SYNTH_DIR)/lv_sequencer.v
 LOGIC_SPICE       := $(LOGIC_SYNTH_DIR)/lv_sequencer.spice
 
-.PHONY: cosim synth cosim-smoke gates-smoke
+LOGIC_BENCH_DIR   := $(or $(SIGNOFF_DIR),$(LOGIC_ROOT)/build/logic)
+LOGIC_MODEL_TB    := $(LOGIC_ROOT)/tb/lv_sequencer_ref.sv $(LOGIC_ROOT)/tb/lv_sequencer_tb.sv
+LOGIC_RESET_TB    := $(LOGIC_ROOT)/tb/lv_sequencer_reset_tb.sv
+LOGIC_CELL_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 \
+                     $(LOGIC_HD)/verilog/primitives.v $(LOGIC_HD)/verilog/sky130_fd_sc_hd.v
+
+.PHONY: cosim synth cosim-smoke gates-smoke logic-bench logic-check
 
 cosim: $(LOGIC_COSIM_LIB)
 
@@ -84,5 +90,52 @@ gates-smoke: $(LOGIC_SPICE)
 	cd $(LOGIC_ROOT) && ngspice -b tests/cases/sequencer_gates_smoke.sp \
 	    > build/synth/gates_smoke.log 2>&1 || { tail -20 build/synth/gates_smoke.log; exit 1; }
 	@grep -E '^[a-z_]+ = ' $(LOGIC_SYNTH_DIR)/gates_smoke.log
+
+# ======================================================================
+# Self-checking bench and reset test, on the RTL and on the gates
+# ======================================================================
+
+# $(call logic_run,NAME,FIGURE,SOURCES) compiles and runs one Icarus
+# testbench and stops the recipe unless its log ends in exactly one
+# FIGURE line.
+define logic_run
+	iverilog -g2012 -o $(LOGIC_BENCH_DIR)/$(1).vvp $(3) \
+	    > $(LOGIC_BENCH_DIR)/$(1).compile.log 2>&1 \
+	    || { tail -20 $(LOGIC_BENCH_DIR)/$(1).compile.log; echo "error: $(1) did not compile"; exit 1; }
+	vvp -n $(LOGIC_BENCH_DIR)/$(1).vvp > $(LOGIC_BENCH_DIR)/$(1).log 2>&1 \
+	    || { tail -20 $(LOGIC_BENCH_DIR)/$(1).log; echo "error: $(1) did not finish"; exit 1; }
+	test "$$(grep -c '^$(2) = [0-9][0-9]*$$' $(LOGIC_BENCH_DIR)/$(1).log)" = 1 \
+	    || { tail -20 $(LOGIC_BENCH_DIR)/$(1).log; echo "error: no $(2) line in $(1).log"; exit 1; }
+endef
+
+logic_figure = $$(sed -n 's/^$(2) = //p' $(LOGIC_BENCH_DIR)/$(1).log)
+
+# The gate runs use the netlist of the current RTL, so a patched copy of
+# the project synthesises again before it is judged.
+logic-bench: $(LOGIC_NETLIST)
+	@mkdir -p $(LOGIC_BENCH_DIR)
+	@$(call logic_run,model_rtl,failures,$(LOGIC_MODEL_TB) $(LOGIC_RTL))
+	@$(call logic_run,model_gates,failures,$(LOGIC_MODEL_TB) $(LOGIC_CELL_MODELS) $(LOGIC_NETLIST))
+	@$(call logic_run,reset_rtl,reset_unknowns,$(LOGIC_RESET_TB) $(LOGIC_RTL))
+	@$(call logic_run,reset_gates,reset_unknowns,$(LOGIC_RESET_TB) $(LOGIC_CELL_MODELS) $(LOGIC_NETLIST))
+	@checks=$$(( $(call logic_figure,model_rtl,checks) + 0 )); \
+	 gate_checks=$$(( $(call logic_figure,model_gates,checks) + 0 )); \
+	 test $$checks -gt 0 -a $$gate_checks -gt 0 || { echo "error: a bench made no check"; exit 1; }; \
+	 { echo "bench on the RTL:   $$checks checks, $(call logic_figure,model_rtl,failures) failed"; \
+	   echo "bench on the gates: $$gate_checks checks, $(call logic_figure,model_gates,failures) failed"; \
+	   echo "reset on the RTL:   $(call logic_figure,reset_rtl,reset_unknowns) unknown output bits"; \
+	   echo "reset on the gates: $(call logic_figure,reset_gates,reset_unknowns) unknown output bits"; \
+	   echo "checks = $$(( checks + gate_checks ))"; \
+	   echo "failures = $$(( $(call logic_figure,model_rtl,failures) + $(call logic_figure,model_gates,failures) ))"; \
+	   echo "reset_unknowns = $$(( $(call logic_figure,reset_rtl,reset_unknowns) + $(call logic_figure,reset_gates,reset_unknowns) ))"; \
+	 } > $(LOGIC_BENCH_DIR)/summary.txt
+	@cat $(LOGIC_BENCH_DIR)/summary.txt
+
+# The bench itself exits 0 with failures counted, so that sign-off judges
+# the figures. This target fails on them for make check.
+logic-check: logic-bench
+	@grep -qx 'failures = 0' $(LOGIC_BENCH_DIR)/summary.txt \
+	    && grep -qx 'reset_unknowns = 0' $(LOGIC_BENCH_DIR)/summary.txt \
+	    || { echo "error: the sequencer failed its bench or its reset test"; exit 1; }
 
 .DEFAULT_GOAL := $(LOGIC_GOAL_BEFORE)
