@@ -19,6 +19,7 @@ include mk/logic.mk
 include mk/measure.mk
 include mk/runs.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ---- generated views ---------------------------------------------------
 build: tables cosim synth gds
