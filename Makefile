@@ -20,6 +20,7 @@ include mk/measure.mk
 include mk/runs.mk
 include mk/layout.mk
 include mk/plots.mk
+include mk/flow.mk
 
 # ---- generated views ---------------------------------------------------
 build: tables cosim synth gds
