@@ -19,6 +19,7 @@ include mk/logic.mk
 include mk/measure.mk
 include mk/runs.mk
 include mk/layout.mk
+include mk/model.mk
 
 # ---- generated views ---------------------------------------------------
 build: tables cosim synth gds
@@ -32,7 +33,7 @@ $(BENCHES): build
 	@cat build/signoff/lowland_vector.sim.$@/spec/$@/*/post.log 2>/dev/null || true
 
 # ---- tests and sign-off -----------------------------------------------
-check: test-measure cosim-smoke
+check: test-measure test-model cosim-smoke
 
 signoff: build
 	signoff run $(CONFIG)

@@ -56,6 +56,7 @@ wrdata combiner.txt out_re out_im sump_re sump_im sumn_re sumn_im
 
 let run_noise = $NOISE
 if run_noise
+  save all
   noise v(outp, outn) ISP $SWEEP 1
   wrdata combiner_noise.txt all
 end

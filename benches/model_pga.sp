@@ -33,8 +33,8 @@ VGN    gin    vg     dc 0  ac 0.5 180
 * ---- outputs held at the summing-node level --------------------------
 * The combiner block sets the levels. The sense resistors turn the
 * output noise current into a voltage and make no noise of their own.
-RSP    outp   holdp  0.1   noisy=0
-RSN    outn   holdn  0.1   noisy=0
+RSP    outp   holdp  $SENSE_OHM  noisy=0
+RSN    outn   holdn  $SENSE_OHM  noisy=0
 VOP    holdp  0      dc $SUMP_LEVEL  ac 0
 VON    holdn  0      dc $SUMN_LEVEL  ac 0 180
 
@@ -120,6 +120,7 @@ end
 * ---- noise at the 45-degree word (+11) -------------------------------
 let run_noise = $NOISE
 if run_noise
+  save all
   alter @VGP[acmag] = 0.5
   alter @VGN[acmag] = 0.5
   alter @VOP[acmag] = 0

@@ -43,6 +43,7 @@ INSTANCES       = {
 }
 RESISTOR_MODEL  = re.compile(r"^sky130_fd_pr__res_", re.I)
 NOISE_SENSE_OHM = 1e-3
+PGA_SENSE_OHM   = 0.1
 GATE_LINE       = re.compile(r"^[pnd]\d$", re.I)
 
 
@@ -323,6 +324,7 @@ def run_pga(setting, core, sweep, levels, noise=False):
         "SWEEP":      sweep.command,
         "SUMP_LEVEL": f"{levels['sump']:.9g}",
         "SUMN_LEVEL": f"{levels['sumn']:.9g}",
+        "SENSE_OHM":  PGA_SENSE_OHM,
         "NOISE":      int(noise),
     })
     directory = setting.directory
