@@ -234,7 +234,9 @@ def noise(setting):
     vg[:, network.index[network.bias]] = 1.0
     added["bias"] += blocks.bias["noise"][index] * output_power(vg)
 
-    # both PGAs, each a current into the summing nodes
+    # Both PGAs sit at the same code and their devices draw independent
+    # noise, so one PGA's power counts twice. The bias bank's small share
+    # in the PGA run is counted with each, as if it were not shared.
     per_current = np.abs(model.combiner.output_voltage(1.0, load)[index]) ** 2
     densities = device_densities(setting.directory / "pga_noise.txt", sweep,
                                  index)
@@ -243,7 +245,9 @@ def noise(setting):
     for name, power in current_powers.items():
         added[name] += 2.0 * power / (2.0 * PGA_SENSE_OHM) ** 2 * per_current
 
-    # combiner, already at the output
+    # The combiner run sees the muted PGAs' output admittance rather than
+    # that of the code. The difference, a few percent of the summing-node
+    # admittance, is left out of the combiner's share.
     densities = device_densities(setting.directory / "combiner_noise.txt",
                                  sweep, index)
     for name, power in sort_combiner_block(

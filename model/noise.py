@@ -15,6 +15,7 @@ BOLTZMANN        = 1.380649e-23
 SOURCE_KELVIN    = 290.0
 SOURCE_OHM       = 100.0
 SUM_TOLERANCE    = 0.01
+# bias holds the gate-line control and the reference too
 CATEGORIES       = ("qsg_resistors", "transconductors", "cascodes",
                     "idle_dummies", "combiner", "bias")
 GATE_LINE        = re.compile(r"^([pnd])\d$")
