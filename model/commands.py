@@ -13,6 +13,7 @@ from .blocks import PGA_SENSE_OHM, run_blocks, run_macro, superposition_error_pc
 from .compose import (
     STATES,
     decode,
+    decode_table,
     match_figures,
     phase_gain,
     quadrature,
@@ -81,6 +82,8 @@ def bench(setting):
     figures |= state_figures(model_s21)
     figures |= {f"transistor_{name}": value
                 for name, value in state_figures(transistor_s21).items()}
+    reflection = [model.s11(*codes)[index] for codes in decode_table()]
+    figures["s11_worst_db"] = float(20.0 * np.log10(np.abs(reflection)).max())
     figures["section_quadrature_deg"] = section_quadrature_deg(
         blocks.elements, index)
     figures["pga_sum_error_pct"] = superposition_error_pct(

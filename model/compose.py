@@ -11,6 +11,7 @@ from lvmeasure import MeasurementError, quadrature_figures, state_errors
 from lvmeasure.figures import wrap_deg
 
 from .pga import SLOTS
+from .qsg import SOURCE_OHM
 
 STATES      = 16
 STEP_DEG    = 360.0 / STATES
@@ -78,6 +79,12 @@ class MacroModel:
     def states(self):
         """s21 of the 16 states, shape (16, F)."""
         return np.array([self.s21(*codes) for codes in decode_table()])
+
+    def s11(self, code_i, code_q):
+        """Reflection at the input against the 100 ohm source."""
+        voltage = self.network.input_voltage(self.shunts(code_i, code_q))
+        impedance = SOURCE_OHM * voltage / (1.0 - voltage)
+        return (impedance - SOURCE_OHM) / (impedance + SOURCE_OHM)
 
 
 # ---- figures ---------------------------------------------------------

@@ -235,6 +235,15 @@ def test_composition_source_sees_the_divider():
     assert np.allclose(model.network.input_voltage(shunts), expected, rtol=1e-10)
 
 
+def test_input_match_of_the_divider():
+    model = synthetic_macro()
+    z_i = R_SERIES + R_BIAS
+    z_q = 1.0 / (1j * OMEGA * C_SERIES) + R_BIAS
+    z_input = 2.0 / (1.0 / z_i + 1.0 / z_q)
+    expected = (z_input - 100.0) / (z_input + 100.0)
+    assert np.allclose(model.s11(11, 11), expected, rtol=1e-10)
+
+
 def test_decode_matches_the_states_bench():
     table = decode_table()
     assert [code for code, _ in table] == [15, 14, 11, 6, 0, -6, -11, -14,
