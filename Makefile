@@ -21,6 +21,7 @@ include mk/runs.mk
 include mk/layout.mk
 include mk/plots.mk
 include mk/flow.mk
+include mk/model.mk
 
 # ---- generated views ---------------------------------------------------
 build: tables cosim synth gds
@@ -34,7 +35,7 @@ $(BENCHES): build
 	@cat build/signoff/lowland_vector.sim.$@/spec/$@/*/post.log 2>/dev/null || true
 
 # ---- tests and sign-off -----------------------------------------------
-check: test-measure cosim-smoke logic-check
+check: test-measure test-model cosim-smoke logic-check
 
 signoff: build
 	signoff run $(CONFIG)
