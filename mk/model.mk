@@ -25,8 +25,6 @@ model-sweep: build
 	signoff sim $(MODEL_RUNS) model_sweep --corner $(MODEL_CORNER) \
 	    --samples 0 --out $(MODEL_OUT)/sweep || status=1; \
 	column -s, -t $(call MODEL_RUN,sweep)/model_sweep.csv || status=1; \
-	test -s $(call MODEL_RUN,sweep)/model_sweep.png \
-	    && echo "plot: $(call MODEL_RUN,sweep)/model_sweep.png" || status=1; \
 	exit $$status
 
 # ======================================================================

@@ -5,9 +5,9 @@
 PLOTS_OUT   := build/plots
 PLOTS_DRAW  := $(PYTHON) scripts/plots.py
 
-.PHONY: plots plot-states plot-wakeup plot-compression
+.PHONY: plots plot-states plot-wakeup plot-compression plot-sweep
 
-plots: plot-states plot-wakeup plot-compression layout-png
+plots: plot-states plot-wakeup plot-compression plot-sweep layout-png
 
 # $(call plot_run,BENCH,CORNER) runs one bench at one corner into its own
 # folder under build/plots
@@ -29,3 +29,7 @@ plot-compression: build
 	$(call plot_run,compression,tt)
 	$(PLOTS_DRAW) compression $(PLOTS_OUT)/compression/spec/compression/tt \
 	    doc/plot_compression.png
+
+plot-sweep: model-sweep
+	$(PLOTS_DRAW) sweep $(call MODEL_RUN,sweep)/model_sweep.csv \
+	    doc/plot_phase_error_sweep.png

@@ -27,7 +27,6 @@ from .noise import (
     sort_pga_block,
     source_noise,
 )
-from .plot import Panel, write_plot
 from .qsg import section_transfer
 from .simulate import Sweep
 from .spread import (
@@ -146,17 +145,6 @@ def sweep(setting):
               ["frequency_ghz", "state", "model_phase_deg",
                "transistor_phase_deg", "model_gain_db", "transistor_gain_db"],
               state_rows)
-
-    x = SWEEP.frequencies / 1e9
-    series = {name: np.array([row[name] for row in rows]) for name in names}
-    write_plot(setting.directory / "model_sweep.png", [
-        Panel("RMS phase error of the 16 states", "frequency, GHz", "deg", x,
-              {"model": series["model_rms_phase_error_deg"],
-               "transistors": series["transistor_rms_phase_error_deg"]}),
-        Panel("RMS gain error of the 16 states", "frequency, GHz", "dB", x,
-              {"model": series["model_rms_gain_error_db"],
-               "transistors": series["transistor_rms_gain_error_db"]}),
-    ])
 
     figures = {}
     for name in names[1:]:

@@ -158,24 +158,30 @@ def plot_sweep(table, out):
         rows = list(csv.DictReader(stream))
     if not rows:
         raise MeasurementError(f"{table}: no rows")
-    columns = rows[0].keys()
-    needed = ("freq_hz", "model_rms_phase_error_deg",
-              "transistor_rms_phase_error_deg")
-    if missing := [name for name in needed if name not in columns]:
+    needed = ("frequency_ghz",
+              "model_rms_phase_error_deg", "transistor_rms_phase_error_deg",
+              "model_rms_gain_error_db", "transistor_rms_gain_error_db")
+    if missing := [name for name in needed if name not in rows[0]]:
         raise MeasurementError(f"{table}: no column {', '.join(missing)}")
-    freq = np.array([float(row["freq_hz"]) for row in rows]) / 1e9
-    model = [float(row["model_rms_phase_error_deg"]) for row in rows]
-    transistors = [float(row["transistor_rms_phase_error_deg"])
-                   for row in rows]
+    column = {name: np.array([float(row[name]) for row in rows])
+              for name in needed}
 
-    figure, axes = plt.subplots(figsize=SIZE_IN)
-    axes.plot(freq, transistors, "o-", ms=3, label="transistors")
-    axes.plot(freq, model, "--", label="model")
-    axes.axvline(FREQUENCY_HZ / 1e9, color="0.6", lw=0.6)
-    axes.set_xlabel("frequency, GHz", fontsize=8)
-    axes.set_ylabel("RMS phase error of 16 states, deg", fontsize=8)
-    axes.legend(fontsize=7)
-    axes.tick_params(labelsize=7)
+    figure, (phase, gain) = plt.subplots(2, 1, sharex=True,
+                                         figsize=(5.0, 4.4))
+    for axes, figure_name, unit in ((phase, "rms_phase_error_deg", "deg"),
+                                    (gain, "rms_gain_error_db", "dB")):
+        axes.plot(column["frequency_ghz"],
+                  column[f"transistor_{figure_name}"], "o", ms=3,
+                  label="transistors")
+        axes.plot(column["frequency_ghz"], column[f"model_{figure_name}"],
+                  "-", lw=1.0, label="model")
+        axes.axvline(FREQUENCY_HZ / 1e9, color="0.6", lw=0.6)
+        axes.set_ylabel(f"RMS {figure_name.split('_')[1]} error, {unit}",
+                        fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.legend(fontsize=7)
+    gain.set_xlabel("frequency, GHz", fontsize=8)
+    phase.set_title("16 states at tt, PGA extracted", fontsize=9)
     _save(figure, out)
 
 
