@@ -6,13 +6,15 @@ by working concrete cases through it at the worst corner. A second reading
 of the plan against the specification added cases C1 to C3. The first
 landed circuit was then measured again at the corners and crossings
 (cases L1 to L5), and the plan of the drawn PGA was read against the
-landed netlists (cases D1 to D5). The table below keeps each fault that
+landed netlists (cases D1 to D5). Building the model, the sequencer's
+testbench and its flow brought cases M1 to M4. The table below keeps each fault that
 held, its severity, what was done about it, and the test or sign-off row
 that covers it now. A row marked pending names a part that is not built
 yet. Figures of cases R and C come from the sign-off run of 2026-12-20 on
 the schematic. Figures of cases L and D come from the runs of 2026-12-21 with both
 PGA channels simulated from the extracted drawn cell, named in the
-README.
+README. Figures of cases M come from the model's runs of 2026-12-21 named
+in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +224,43 @@ README.
        an output, so their end dummies sit on separate diffusion with
        every terminal on VSS.
      - LVS and DRC of signoff/lv_pga.toml
+   * - M1
+     - The PGA's output admittance follows the code. The combiner's
+       transimpedance moves from 109.7 + 74.4j ohm with both PGAs muted
+       to 118.4 + 73.8j ohm with both at 11, so a model that holds the
+       muted admittance misses by 0.24 degrees RMS and -0.36 dB.
+     - low
+     - No circuit change. The dummies keep the width and current on each
+       output node but not its output resistance, and the effect is part
+       of the gain error. The model measures the output admittance at
+       every code.
+     - model bench (rows model_agreement and model_quadrature), rows
+       gain_error and gain_error_mismatch
+   * - M2
+     - The worst mismatch samples come from the gate lines. Each group's
+       pull-up and line diode are copies made with m, so they share one
+       mismatch draw, and the group's current moves with its line level.
+       The unit run fits 10.1 % in gain and 1.12 degrees in phase for
+       each line, against 2.19 % for each slot, and the model's spread
+       reaches 4.68 degrees in 1000 samples.
+     - medium
+     - Not mended yet. The limit of 6 degrees holds in every sample, and
+       the design target of 2 degrees is missed. Separate line devices
+       for each slot would average the error over the group, at the cost
+       of about a hundred devices in each control block and CI time.
+     - row phase_error_mismatch, make mismatch, make model-spread
+   * - M3
+     - The same spread puts the RMS gain error of the worst of 1000 model
+       samples at 0.96 dB, against the 1.0 dB limit, and no row judged
+       the gain error under mismatch.
+     - medium
+     - A project row holds the gain error in each sample of the
+       mismatch run.
+     - row gain_error_mismatch, make model-spread
+   * - M4
+     - WAIT lowered below the count during WAKE lets the 6-bit counter
+       pass the compare and wrap, so WAKE lasts up to 64 cycles longer.
+     - low
+     - None. WAIT is a strap that must be static while EN is high, as
+       the datasheet states. READY still follows the settled tails.
+     - sequencer testbench (WAIT changes only in OFF)

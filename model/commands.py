@@ -146,6 +146,7 @@ def sweep(setting):
                "transistor_phase_deg", "model_gain_db", "transistor_gain_db"],
               state_rows)
 
+    series = {name: np.array([row[name] for row in rows]) for name in names}
     figures = {}
     for name in names[1:]:
         figures[f"{name}_worst"] = float(series[name].max())
