@@ -129,3 +129,142 @@ tt      89.13        -0.017      -12.58
 slow    90.70        +0.364      -12.40
 fast    90.30        -0.366      -12.64
 ======  ===========  ==========  =========
+
+5. I/Q ratio at the crossings
+-----------------------------
+
+The network of section 4 held the ratio inside the iq_ratio_corners row at
+slow and fast, but not at two of the crossings, where it read +0.410 dB
+(slow_hot) and +0.417 dB (fast_high_rc) against the row's 0.4 dB. The
+ratio spanned 0.81 dB from the low to the high passive corners. The aim
+here was 0.37 dB or less at all eight corners, while the quadrature stays
+within 88.5 to 91.5 degrees, the ratio within 0.2 dB at tt and the worst
+S11 at or below -10 dB.
+
+The runs in this section are
+``signoff sim signoff/lowland_vector.toml BENCH --corner tt,slow,fast --samples 0 -j 3``
+and
+``signoff sim benches/crossings.toml BENCH --corner slow_hot,fast_cold_low,fast_hot_low,slow_low_rc,fast_high_rc --samples 0 -j 3``
+for the quadrature and states benches, all on 2026-12-21 with the
+extracted PGA.
+
+Cause
+~~~~~
+
+Each section drives the gate load through the 2 pF coupling capacitor,
+and that load follows neither the res_high_po nor the MIM corner. The Q
+section, with its large C_Q, acts mostly as a capacitive divider of C_Q
+against the load, and its gain hardly depends on R. The I section, with
+its small C_I, loses gain in the pole of R_I against C_I and the load, so
+its gain falls when R rises. The slope of the ratio over the corners is
+therefore set mostly by R_I times the gate load. With R_I at one unit of
+101 ohm, the four section values can move the spread about but not narrow
+it, which is what section 2 found.
+
+A lower R_I flattens the I gain over the corners, but also raises it
+above the Q gain at tt. A res_high_po resistor from each I node to VSS
+takes it back down. Its ratio to R_I is the same at every corner, so it
+adds no slope of its own. R_Q and C_Q are then solved again to keep the
+quadrature stationary over the corners, and C_I centres it. The values
+were chosen on a linear calculation of the loaded sections, with the
+kit's res_high_po and MIM corner equations and a gate load fitted at each
+corner to the runs of the unchanged netlist, and then run on the macro.
+
+Attempt 1
+~~~~~~~~~
+
+The values of attempt 1 are listed below. Resistances are at tt from the
+kit's model equations.
+
+==========================  =====================  ==========================
+element                     before                 attempt 1
+==========================  =====================  ==========================
+R_I (XRIP, XRIN)            W 5.73, L 0.5 um,      two units of W 5.73,
+                            101 ohm                L 1.45 um, 77 ohm
+C_I (XCIP, XCIN)            9.62 um square         11.54 um square
+shunt (XRSIP, XRSIN)        none                   W 1.41, L 3.43 um to VSS,
+                                                   1.07 kohm
+R_Q (XRQP, XRQN)            W 5.73, L 1.05 um,     W 5.73, L 1.21 um,
+                            132 ohm                141 ohm
+C_Q (XCQP, XCQN)            25.03 um square        23.36 um square
+LIN, RLIN                   5.3 nH, 8.16 ohm       5.15 nH, 7.93 ohm
+==========================  =====================  ==========================
+
+The first runs of attempt 1 had LIN at 4.54 nH (6.99 ohm). They met every
+row, with the same quadrature and ratio to within 0.001, but left the
+worst S11 at -12.00 dB (slow). LIN was then set to 5.15 nH for the best
+worst-case S11 over the corners, and every run was repeated. The tables
+give the repeated runs.
+
+The quadrature and the ratio before and after attempt 1 are listed below.
+
+==============  ============  ============  ===========  ===========
+corner          quadrature,   quadrature,   I/Q ratio,   I/Q ratio,
+                before, deg   after, deg    before, dB   after, dB
+==============  ============  ============  ===========  ===========
+tt              89.07         89.08         -0.017       -0.021
+slow            90.66         90.37         +0.363       +0.252
+fast            90.23         90.56         -0.365       -0.262
+slow_hot        90.61         90.89         +0.410       +0.302
+fast_cold_low   91.07         91.02         -0.393       -0.293
+fast_hot_low    90.30         90.62         -0.362       -0.264
+slow_low_rc     90.93         90.95         -0.391       -0.275
+fast_high_rc    90.84         91.08         +0.417       +0.297
+==============  ============  ============  ===========  ===========
+
+The ratio now spans 0.60 dB and stays within 0.31 dB at every corner. The
+quadrature spans 89.08 to 91.08 degrees, close to the 2.0 degrees it
+spanned before. The states bench of the same runs gives the figures
+below.
+
+==============  ==========  ==========  ===========  ===========  =========  =========
+corner          worst S11,  worst S11,  RMS phase    RMS phase    mean       mean
+                before, dB  after, dB   error,       error,       gain,      gain,
+                                        before, deg  after, deg   before,    after,
+                                                                  dB         dB
+==============  ==========  ==========  ===========  ===========  =========  =========
+tt              -12.58      -12.89      0.63         0.63         -0.95      -1.05
+slow            -12.40      -12.66      1.02         0.80         -1.06      -1.18
+fast            -12.64      -13.00      1.06         0.87         -1.18      -1.25
+slow_hot        -12.56      -12.89      1.11         0.93         -2.33      -2.47
+fast_cold_low   -12.36      -12.66      1.16         0.97         -0.71      -0.77
+fast_hot_low    -12.64      -13.00      1.04         0.87         -2.77      -2.84
+slow_low_rc     -12.33      -12.63      1.14         0.92         -0.76      -0.83
+fast_high_rc    -12.57      -12.91      1.16         0.96         -1.64      -1.77
+==============  ==========  ==========  ===========  ===========  =========  =========
+
+The shunts cost 0.10 dB of mean gain at tt, which stays above the design
+target of -2 dB. The other benches that the network reaches gave the
+figures below at tt, with
+``signoff sim signoff/lowland_vector.toml BENCH --corner tt --samples 0``
+for the model, noise and compression benches and
+``signoff sim signoff/lv_pga.toml pga --corner tt,slow,fast --samples 0 -j 3``
+for the PGA phase spread, whose slow and fast figures are given too. The
+compression bench was not run on the netlist before attempt 1.
+
+=====================================  ==============  ========  ==========
+figure                                 limit           before    after
+=====================================  ==============  ========  ==========
+model phase agreement, deg RMS         at most 1.5     0.007     0.008
+model quadrature, deg                  88.5 to 91.5    89.07     89.07
+noise figure, dB                       10 (stretch)    17.00     16.99
+input P1dB, dBm                        at least -12    not run   -0.32
+PGA phase spread, tt/slow/fast, deg    at most 2.0     1.22,     1.22,
+                                                       0.98,     0.98,
+                                                       1.54      1.54
+=====================================  ==============  ========  ==========
+
+Attempt 1 met the aim, so attempts 2 and 3 were not made.
+
+Trim of the present network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The coefficients in step 3 of section 3 belong to the earlier network. For
+the present one, C_I +10 fF (W = L from 11.54 to 11.752 um) moves the
+quadrature at tt by +1.094 degrees, the ratio by +0.0097 dB and the worst
+S11 by +0.18 dB. C_Q +100 fF (W = L from 23.36 to 24.40 um) moves them by
+-2.964 degrees, +0.0872 dB and +0.34 dB (quadrature and states benches at
+tt, netlist patched for one change at a time, 2026-12-21). Step 3 then
+becomes a change of C_I by -(7.0 dq + 239 dr) fF and of C_Q by
+(7.8 dq - 881 dr) fF. At the present sizes one micrometre of side is
+47 fF on C_I and 94 fF on C_Q.
