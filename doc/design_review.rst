@@ -149,19 +149,21 @@ in the datasheet.
      - The quadrature reads 93.9 to 96.7 degrees over the corners, which is
        most of the RMS phase error.
      - medium
-     - R_Q about 132 ohm against 101 ohm for R_I makes the loaded
-       quadrature stationary over the R and C corners. C_I and C_Q were
-       trimmed with the extracted PGA in place; the quadrature reads
-       89.1, 90.7 and 90.2 degrees at tt, slow and fast. The I/Q ratio
-       leaves its +/-0.4 dB at two crossings (pending).
+     - R_Q about 80 % above R_I makes the loaded quadrature stationary
+       over the R and C corners, and C_I and C_Q were trimmed with the
+       extracted PGA in place. R_I is two res_high_po units in parallel
+       (77 ohm) with a res_high_po shunt to VSS on each I node, so the
+       I/Q ratio follows the passive corners less. The quadrature reads
+       89.08 to 91.08 degrees and the ratio stays within 0.31 dB over the
+       corners and crossings.
      - quadrature bench at every corner (rows quadrature, iq_ratio at tt
        and iq_ratio_corners at slow and fast), make crossings
    * - L3
      - S11 is -9.4 to -9.7 dB in the worst state at every corner, because
        the all-pass pair's input resistance is about R/2.
      - medium
-     - LIN of 5.3 nH and the higher R_Q give a worst S11 of -12.3 to
-       -12.6 dB over the corners and crossings.
+     - LIN of 5.15 nH and the higher R_Q give a worst S11 of -12.6 to
+       -13.0 dB over the corners and crossings.
      - states bench at every corner (row input_match), make crossings
    * - L4
      - No figure shows what the dummy cascodes buy.

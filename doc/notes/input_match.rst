@@ -47,3 +47,11 @@ C_Q by 0.30 dB, and 1 % more R in all four section resistors lowers it by
 0.06 dB (states bench at tt, netlist patched for each step, 2026-12-20).
 The trim of the quadrature on the extracted PGA therefore leaves the row
 with about 2 dB of margin. S11 was judged at 2.45 GHz only.
+
+The retune of the I sections for the I/Q ratio (see the note on the
+quadrature generator's corner drift, section 5) lowered R_I to 77 ohm
+with a shunt of about 1.07 kohm to VSS on each I node, and moved LIN to
+5.15 nH with 7.93 ohm in series. The worst S11 of the 16 states then
+reads -12.89 dB at tt, -12.66 dB at slow and -13.00 dB at fast, and
+-12.63 to -13.00 dB at the five crossings, from the same commands on
+2026-12-21.
