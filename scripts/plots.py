@@ -1,13 +1,6 @@
 # ----------------------------------------------------------------------
 # plots.py  datasheet plots from bench run folders
 # ----------------------------------------------------------------------
-"""Draw one datasheet plot from the tables that a bench run wrote.
-
-    python3 scripts/plots.py states      RUN_FOLDER  OUT.png
-    python3 scripts/plots.py wakeup      RUN_FOLDER  OUT.png
-    python3 scripts/plots.py compression RUN_FOLDER  OUT.png
-    python3 scripts/plots.py sweep       TABLE.csv   OUT.png
-"""
 
 import argparse
 import csv
