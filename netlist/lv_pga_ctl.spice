@@ -10,19 +10,22 @@
 * 20 ns, whatever the mismatch of its pull-up against its sink.
 
 * ---- gate line, one slot ---------------------------------------------
+* Copies made with m are separate devices, one a slot, so mult gives
+* their shared mismatch draw the spread of that many units, as the kit's
+* models expect.
 * The diode copies the slot's cascodes at their own density
 * (18.75 uA/um at L=0.15), so an on line sits one cascode VGS above SRC
 * and the transconductor drains sit near SRC. The clamp follower holds
 * an off line at VCL less one VGS, the clamp level below.
 .subckt lv_pga_ctl_line LINE SRC PG VCL VDD VSS slots=1
 * one 9 uA unit of the mirror a slot, L=1 for the match with the sink
-XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m={slots}
+XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m={slots} mult={slots}
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 9 uA in W=0.5: the cascodes' 18.75 uA/um
-XRD   LINE  LINE  SRC   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots}
+XRD   LINE  LINE  SRC   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.15 as=0.15 pd=1.58 ps=1.58
 * clamp follower at the keeper's 1 uA: 0.5 uA/um, the density of XFR
-XCL   VDD   VCL   LINE  VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.15  nf=1  m={slots}
+XCL   VDD   VCL   LINE  VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends lv_pga_ctl_line
 
@@ -34,21 +37,21 @@ XCL   VDD   VCL   LINE  VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.15  nf=1  m={s
 * its current; the 3 % is the gap a handover leaves between the lines.
 .subckt lv_pga_ctl_steer A B GA GB PG VDD VSS slots=1
 * same unit as the pull-up
-XREF  X     PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m={slots}
+XREF  X     PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m={slots} mult={slots}
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 * switches, short for speed; they steer fully, so their match is free
-XSA   NA    GA    X     VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  m={slots}
+XSA   NA    GA    X     VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSB   NB    GB    X     VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  m={slots}
+XSB   NB    GB    X     VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirrors, L=2 to hold the ratio with the drains at the line levels
-XDA   NA    NA    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1  m={slots}
+XDA   NA    NA    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1  m={slots} mult={slots}
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKA   A     NA    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1.03 L=2     nf=1  m={slots}
+XKA   A     NA    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1.03 L=2     nf=1  m={slots} mult={slots}
 +     ad=0.30 as=0.30 pd=2.64 ps=2.64
-XDB   NB    NB    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1  m={slots}
+XDB   NB    NB    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1  m={slots} mult={slots}
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKB   B     NB    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1.03 L=2     nf=1  m={slots}
+XKB   B     NB    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1.03 L=2     nf=1  m={slots} mult={slots}
 +     ad=0.30 as=0.30 pd=2.64 ps=2.64
 .ends lv_pga_ctl_steer
 
@@ -60,12 +63,12 @@ XKB   B     NB    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1.03 L=2     nf=1  m={s
 * steering pfet's own gate, so a gate that rises draws little charge
 * from VO.
 .subckt lv_pga_ctl_drive ON OFF GATE VO VSS slots=1
-XMU   VO    ON    Y     VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots}
+XMU   VO    ON    Y     VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMD   Y     OFF   VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots}
+XMD   Y     OFF   VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRG   Y     GATE  VSS   sky130_fd_pr__res_high_po  W=0.35  L=450  m={slots}
-XCG   GATE  VSS         sky130_fd_pr__cap_mim_m3_1  W=2  L=2  m={slots}
+XRG   Y     GATE  VSS   sky130_fd_pr__res_high_po  W=0.35  L=450  m={slots} mult={slots}
+XCG   GATE  VSS         sky130_fd_pr__cap_mim_m3_1  W=2  L=2  m={slots} mult={slots}
 .ends lv_pga_ctl_drive
 
 * ---- gates at VDD -----------------------------------------------------
@@ -100,10 +103,10 @@ XCK   OFFD  VSS         sky130_fd_pr__cap_mim_m3_1  W=10  L=10
 XNK   OFF   OFFD  KB    VDD   VSS       lv_pga_ctl_nand
 XIK   KB    K     VDD   VSS             lv_pga_ctl_inv
 * switch, minimum size
-XMKS  LINE  K     KS    VSS   sky130_fd_pr__nfet_01v8  W=0.42  L=0.15  nf=1  m={slots}
+XMKS  LINE  K     KS    VSS   sky130_fd_pr__nfet_01v8  W=0.42  L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 1 uA from VKB: a tenth of the XKBD diode's W/L
-XMKI  KS    VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.42  L=4     nf=1  m={slots}
+XMKI  KS    VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.42  L=4     nf=1  m={slots} mult={slots}
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends lv_pga_ctl_keep
 
