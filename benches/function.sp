@@ -3,6 +3,10 @@ lowland-vector function: whole macro with the sequencer, 16 phase words
 .include fixture.inc
 .include sequencer.inc
 
+* KLU factors the macro's matrix in a third of Sparse's time, with the
+* same solution, which sets the run time of this transient.
+.options klu
+
 * ---- RF source, on after READY ----------------------------------------
 * -20 dBm available from 100 ohm differential, from 725 ns
 VSP    sp     0      sin(0  44.7m 2.45g 725n)

@@ -3,6 +3,10 @@ lowland-vector wakeup: tail currents after EN, sequencer co-simulated
 .include fixture.inc
 .include sequencer.inc
 
+* KLU factors the macro's matrix in a third of Sparse's time, with the
+* same solution, which sets the run time of this transient.
+.options klu
+
 * ---- RF input off -----------------------------------------------------
 RSP    inp    0      50
 RSN    inn    0      50

@@ -240,25 +240,29 @@ in the datasheet.
        gain_error and gain_error_mismatch
    * - M2
      - The worst mismatch samples come from the gate lines. Each group's
-       pull-up and line diode are copies made with m, so they share one
-       mismatch draw, and the group's current moves with its line level.
-       The unit run fits 10.1 % in gain and 1.12 degrees in phase for
-       each line, against 2.19 % for each slot, and the model's spread
-       reaches 4.68 degrees in 1000 samples.
+       pull-up, line diode, steering and keeper devices are copies made
+       with m, which ngspice gives one mismatch draw scaled for one unit,
+       so a whole group moved with one device's error. The unit run
+       fitted 10.1 % in gain and 1.12 degrees in phase for each line
+       whatever its size, and the 30-sample run reached 5.81 degrees and
+       1.04 dB at slow.
      - medium
-     - Not mended yet. The limit of 6 degrees holds in every sample, and
-       the design target of 2 degrees is missed. Separate line devices
-       for each slot would average the error over the group, at the cost
-       of about a hundred devices in each control block and CI time.
-     - row phase_error_mismatch, make mismatch, make model-spread
+     - Every copy made with m in the control block carries mult equal to
+       its m, so its draw has the spread of that many separate devices,
+       as on silicon. Figures without mismatch do not move. The
+       30-sample run now reaches 1.98, 2.69 and 2.76 degrees and at most
+       0.42 dB at tt, slow and fast.
+     - rows phase_error_mismatch and gain_error_mismatch, make mismatch,
+       make model-spread
    * - M3
-     - The same spread puts the RMS gain error of the worst of 1000 model
-       samples at 0.96 dB, against the 1.0 dB limit, and no row judged
-       the gain error under mismatch.
+     - With the shared draws of M2, the model's spread put the RMS gain
+       error of the worst of 1000 samples at 0.96 dB, against the 1.0 dB
+       limit, and no row judged the gain error under mismatch.
      - medium
      - A project row holds the gain error in each sample of the
-       mismatch run.
-     - row gain_error_mismatch, make model-spread
+       mismatch run. After M2 the model's worst of 1000 is 0.72 dB and
+       the 30-sample run's worst 0.42 dB.
+     - row gain_error_mismatch, make mismatch, make model-spread
    * - M4
      - WAIT lowered below the count during WAKE lets the 6-bit counter
        pass the compare and wrap, so WAKE lasts up to 64 cycles longer.
