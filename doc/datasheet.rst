@@ -96,7 +96,7 @@ and R for the routed sequencer.
 ~~~~~~~~~~~~~~~~~
 
 The table gives every row of the specification, from the CI run
-bec7db0 of 2026-12-21. A row without a corner is judged at tt,
+eed3321 of 2026-12-21. A row without a corner is judged at tt,
 slow and fast.
 
 ==================================  ============  =======  =======  =======  =====
@@ -137,8 +137,8 @@ Tail settling, WAIT = 24, ns               at most 1000      308      377      2
 READY margin, WAIT = 24, ns                at least 0        297      228      348
 Tail settling, WAIT = 63, ns               at most 1000      308      377      257
 READY margin, WAIT = 63, ns                at least 0        1077     1008     1128
-Release peak, %                            at most 3         0.027    0.000    0.000
-Release dip, %                             at most 3         1.00     1.04     1.43
+Release peak, %                            at most 3         0.026    0.000    0.000
+Release dip, %                             at most 3         1.00     1.04     1.40
 =========================================  ================  =======  =======  =======
 
 The I/Q gain ratio is held within +/-0.2 dB at tt, where the network is
@@ -232,7 +232,7 @@ Nothing is cached or typed in.
 
 The model bench also runs the transistor macro for the 16 states and
 compares the two. The table gives its figures at tt in the CI run
-bec7db0 of 2026-12-21.
+eed3321 of 2026-12-21.
 
 =========================================  ===========  ============
 Figure                                     Model (M)    Transistors (X)
@@ -441,7 +441,7 @@ The sequencer ``lv_sequencer`` is synthesisable SystemVerilog. Its
 registers other than the EN synchroniser sit behind the kit's clock-gating
 cell, so only two flip-flops are clocked with EN low. Three checks judge
 it, and the table gives their figures from the CI run
-bec7db0 of 2026-12-21 (G).
+eed3321 of 2026-12-21 (G).
 
 =====================================  ==============  ======================
 Check                                  Figure          Limit
@@ -496,7 +496,7 @@ twelve gate lines run on met3 and cross no signal wire. The cell measures
    Drawn layers of ``lv_pga`` (``make layout-png``).
 
 The cell's own configuration gave the results below in the CI run
-bec7db0 of 2026-12-21.
+eed3321 of 2026-12-21.
 
 =============================================  ==========================================
 Check or row                                   Result
@@ -520,7 +520,7 @@ no stability or start-up row applies.
 
 Each fault is a patch that ``signoff`` applies to a copy of the project
 before it runs the check that the fault names. The table gives the outcome
-in the CI run bec7db0 of 2026-12-21.
+in the CI run eed3321 of 2026-12-21.
 
 =================  ================================================  ======================  ==========
 Fault              Slip                                              Caught by               Figure

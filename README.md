@@ -45,15 +45,15 @@ and an off line rests at a clamp level just below conduction.
 
 The analog core `lv_core` has the ports below.
 
-| Port                           | Direction | Function                                    |
-|--------------------------------|-----------|---------------------------------------------|
-| RF_INP, RF_INN                 | in        | RF input, 100 ohm differential              |
-| RF_OUTP, RF_OUTN               | out       | RF output, 100 ohm differential, AC coupled |
-| VDD, VSS                       | supply    | 1.62 to 1.98 V                              |
-| VSSI, VSSQ                     | supply    | I and Q transconductor sources, tied to VSS |
-| IREF                           | in        | 50 uA reference current, sunk               |
-| BIAS_EN                        | in        | bias enable                                 |
-| I_S, I_M[3:0], Q_S, Q_M[3:0]   | in        | sign and magnitude of each PGA              |
+| Port                         | Direction | Function                                    |
+|------------------------------|-----------|---------------------------------------------|
+| RF_INP, RF_INN               | in        | RF input, 100 ohm differential              |
+| RF_OUTP, RF_OUTN             | out       | RF output, 100 ohm differential, AC coupled |
+| VDD, VSS                     | supply    | 1.62 to 1.98 V                              |
+| VSSI, VSSQ                   | supply    | I and Q transconductor sources, tied to VSS |
+| IREF                         | in        | 50 uA reference current, sunk               |
+| BIAS_EN                      | in        | bias enable                                 |
+| I_S, I_M[3:0], Q_S, Q_M[3:0] | in        | sign and magnitude of each PGA              |
 
 The sequencer `lv_sequencer` adds CLK (50 MHz), RST_N, EN, WAIT[5:0],
 PHASE[3:0] and READY. WAIT sets the wake count in clock cycles, with a
@@ -68,28 +68,28 @@ the drawn cell `lv_pga`, extracted with its capacitances, in every
 transistor run. The other four blocks are simulated from their netlists,
 so `signoff` labels the macro's figures "on the schematic".
 
-The CI run of 2026-12-21 on commit bec7db0 ended both configurations in SIGNOFF PASS. The
-table gives the worst figure of each row of the specification over tt,
-slow and fast.
+The CI run of 2026-12-21 on commit eed3321 ended both configurations in
+SIGNOFF PASS. The table gives the worst figure of each row of the
+specification over tt, slow and fast.
 
-| Row                                  | Limit            | Worst       | Where         |
-|--------------------------------------|------------------|-------------|---------------|
-| RMS phase error                      | at most 6 deg    | 0.87 deg    | fast          |
+| Row                                  | Limit            | Worst      | Where         |
+|--------------------------------------|------------------|------------|---------------|
+| RMS phase error                      | at most 6 deg    | 0.87 deg   | fast          |
 | RMS phase error, 10 mismatch samples | at most 6 deg    | 1.98 deg   | tt            |
-| RMS gain error                       | at most 1.0 dB   | 0.20 dB     | fast          |
-| Mean gain                            | at least -6 dB   | -1.25 dB      | fast          |
-| Input P1dB, 45-degree state          | at least -12 dBm | -0.78 dBm    | slow          |
+| RMS gain error                       | at most 1.0 dB   | 0.20 dB    | fast          |
+| Mean gain                            | at least -6 dB   | -1.25 dB   | fast          |
+| Input P1dB, 45-degree state          | at least -12 dBm | -0.78 dBm  | slow          |
 | Wake-up settling                     | at most 1000 ns  | 377 ns     | slow          |
 | READY after settling                 | at least 0 ns    | 228 ns     | slow          |
-| Power-down current                   | at most 10 uA    | 4.51 uA     | fast          |
-| Active power                         | at most 25 mW    | 19.2 mW     | tt            |
-| Whole circuit, states in place       | 16               | 16          | every corner  |
-| Model against transistors, RMS phase | at most 1.5 deg  | 0.0078 deg    | tt            |
-| Sequencer testbench failures         | 0                | 0           | RTL and gates |
-| Unknown outputs after reset          | 0                | 0           | RTL and gates |
-| Routed sequencer, worst slack        | at least 0 ns    | 0.126 ns     | hold, slow    |
-| Routed sequencer, DRC violations     | 0                | 0           |               |
-| Noise figure (stretch)               | at most 10 dB    | 18.2 dB     | fast, missed  |
+| Power-down current                   | at most 10 uA    | 4.51 uA    | fast          |
+| Active power                         | at most 25 mW    | 19.2 mW    | tt            |
+| Whole circuit, states in place       | 16               | 16         | every corner  |
+| Model against transistors, RMS phase | at most 1.5 deg  | 0.0078 deg | tt            |
+| Sequencer testbench failures         | 0                | 0          | RTL and gates |
+| Unknown outputs after reset          | 0                | 0          | RTL and gates |
+| Routed sequencer, worst slack        | at least 0 ns    | 0.126 ns   | hold, slow    |
+| Routed sequencer, DRC violations     | 0                | 0          |               |
+| Noise figure (stretch)               | at most 10 dB    | 18.2 dB    | fast, missed  |
 
 `signoff/lv_pga.toml` judges the drawn cell alone, with Magic DRC, netgen
 LVS and the phase spread of one PGA over its 15 codes (at most 1.54
@@ -159,28 +159,35 @@ need matplotlib, all from PyPI.
 `.ci/run` builds the views, then runs both sign-off configurations and
 `make check` side by side on the machine's 8 cores, and `signoff` runs
 eight simulations at a time, one ngspice thread each. The table gives
-the wall time of each bench's runs inside the CI run of 2026-12-21 on commit bec7db0, with the
-other runs beside them.
+the wall time of each bench's runs inside the CI run of 2026-12-21 on
+commit eed3321, with the other runs beside them.
 
-| Bench       | Runs                                         | Longest run | All runs |
-|-------------|----------------------------------------------|-------------|----------|
-| function    | 3 (tt, slow, fast)                           | 1420 s      | 4237 s   |
-| wakeup      | 3 (both WAIT values in each)                 | 704 s       | 1909 s   |
-| compression | 4 (tt, slow, fast, fast at 1.62 V)           | 540 s       | 1952 s   |
-| powerdown   | 1 (fast)                                     | 520 s       | 520 s    |
-| flow        | 1 (slow and fast timed inside)               | 213 s       | 213 s    |
-| states      | 14 (3 corners, fast at 1.62 V, 10 samples)   | 148 s       | 1030 s   |
-| model       | 1 (tt)                                       | 38 s        | 38 s     |
-| power       | 1 (tt)                                       | 25 s        | 25 s     |
-| quadrature  | 3                                            | 12 s        | 33 s     |
-| noise       | 3                                            | 10 s        | 27 s     |
-| logic       | 1                                            | 10 s        | 10 s     |
+| Bench       | Runs                                       | Longest run | All runs |
+|-------------|--------------------------------------------|-------------|----------|
+| function    | 3 (tt, slow, fast)                         | 798 s       | 2336 s   |
+| wakeup      | 3 (both WAIT values in each)               | 375 s       | 1042 s   |
+| compression | 4 (tt, slow, fast, fast at 1.62 V)         | 257 s       | 973 s    |
+| powerdown   | 1 (fast)                                   | 198 s       | 198 s    |
+| flow        | 1 (slow and fast timed inside)             | 166 s       | 166 s    |
+| states      | 14 (3 corners, fast at 1.62 V, 10 samples) | 108 s       | 772 s    |
+| model       | 1 (tt)                                     | 29 s        | 29 s     |
+| power       | 1 (tt)                                     | 19 s        | 19 s     |
+| quadrature  | 3                                          | 10 s        | 25 s     |
+| noise       | 3                                          | 7 s         | 19 s     |
+| logic       | 1                                          | 5 s         | 5 s      |
 
-The whole CI run took 28 min 0 s, with a crossings run on three of the
-cores for its first 13 minutes. The three function runs, one at each
+The whole CI run took 16 min 45 s. The three function runs, one at each
 corner, set its length, because they start about two minutes in, once
 the first states runs have freed their slots, and end last. The four
-planted faults run after the rows, in about 50 s.
-The compression sweep was shortened on 2026-12-21 from 28 steps of 24
-carrier periods to 19 steps of 16, which took its runs from about 730 s
-to about 410 s.
+planted faults run after the rows, in about 35 s.
+
+Two changes of 2026-12-21 brought the run from 28 min 0 s (commit
+bec7db0, with a crossings run on three of the cores for its first 13
+minutes) to this time. The compression sweep was shortened from 28 steps
+of 24 carrier periods to 19 steps of 16. The function, wakeup,
+compression and powerdown decks solve with KLU in place of Sparse, which
+factors the macro's matrix in a third of the time with the same
+solution. In a test run of the function deck to 765 ns both solvers gave
+the same output phase to 0.0001 degrees, and between the two CI runs the
+figures of these benches agree to within 0.04 ns of settling time and
+0.04 % of release dip.
