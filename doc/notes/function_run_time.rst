@@ -11,10 +11,11 @@ With both PGA channels simulated from the extracted cell and the gate
 lines steered as currents, the same bench took 1127 s of CPU time on
 2026-12-21 (README, run time).
 
-About a third of each time step went into factoring the macro's matrix
-with ngspice's default Sparse solver. The long transient decks now ask
-for KLU, which gave the same output phase to 0.0001 degrees in a test
-run of this deck to 765 ns and cut its analysis time by 29 %. In the CI
-run of 2026-12-21 on commit eed3321 the longest function run took 798 s
-of wall time with seven other runs beside it, against 1420 s with Sparse
-in the CI run on commit bec7db0.
+More than a quarter of the analysis time went into factoring and solving
+the macro's matrix with ngspice's default Sparse solver. The long
+transient decks now ask for KLU, which gave the same output phase to
+0.0001 degrees in a test run of this deck to 765 ns and cut its analysis
+time by 29 %. In the CI run of 2026-12-21 on commit eed3321 the longest
+function run took 798 s of wall time with seven other runs beside it,
+against 1392 s with Sparse in the CI run of the same day on commit
+4580dc1.
