@@ -11,7 +11,7 @@ corner_wakeup    := slow
 corner_powerdown := fast
 bench_corner = $(or $(CORNER),$(corner_$(1)),tt)
 
-.PHONY: all build tables check signoff clean $(BENCHES)
+.PHONY: all build tables check signoff clean packages $(BENCHES)
 
 all: build
 
@@ -23,8 +23,21 @@ include mk/plots.mk
 include mk/flow.mk
 include mk/model.mk
 
+# ---- PyPI packages ------------------------------------------------------
+# The first prerequisite of the build and of the tests, so that a fresh
+# machine needs nothing but make. The stamp follows requirements.txt.
+PACKAGES_STAMP := build/packages.stamp
+
+packages: $(PACKAGES_STAMP)
+
+$(PACKAGES_STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
+	    -r requirements.txt
+	@mkdir -p $(dir $@)
+	@touch $@
+
 # ---- generated views ---------------------------------------------------
-build: tables cosim synth gds
+build: packages tables cosim synth gds
 
 tables:
 	$(PYTHON) gmid/sweep.py --out build/gmid
@@ -35,7 +48,7 @@ $(BENCHES): build
 	@cat build/signoff/lowland_vector.sim.$@/spec/$@/*/post.log 2>/dev/null || true
 
 # ---- tests and sign-off -----------------------------------------------
-check: test-measure test-model cosim-smoke logic-check
+check: packages test-measure test-model cosim-smoke logic-check
 
 signoff: build
 	signoff run $(CONFIG)
