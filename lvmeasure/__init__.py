@@ -3,7 +3,16 @@
 # ----------------------------------------------------------------------
 
 from .table import MeasurementError, TableError, read_table
-from .waveform import crossing_time, settle_time, tone_phasor
+from .waveform import (
+    crossing_time,
+    crossings,
+    mean_excursion,
+    period_mean,
+    phase_settle_time,
+    phase_track,
+    settle_time,
+    tone_phasor,
+)
 from .figures import (
     STATES,
     STEP_DEG,
@@ -15,6 +24,7 @@ from .figures import (
     sample_spread,
     state_errors,
     states_ok,
+    switch_figures,
     wakeup_figures,
     worst_wakeup,
 )
@@ -24,6 +34,11 @@ __all__ = [
     "TableError",
     "read_table",
     "crossing_time",
+    "crossings",
+    "mean_excursion",
+    "period_mean",
+    "phase_settle_time",
+    "phase_track",
     "settle_time",
     "tone_phasor",
     "STATES",
@@ -36,6 +51,7 @@ __all__ = [
     "sample_spread",
     "state_errors",
     "states_ok",
+    "switch_figures",
     "wakeup_figures",
     "worst_wakeup",
 ]

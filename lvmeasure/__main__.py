@@ -13,6 +13,7 @@ from .benches import (
     measure_pga,
     measure_quadrature,
     measure_states,
+    measure_switch,
     measure_wakeup,
 )
 from .table import MeasurementError
@@ -25,6 +26,7 @@ BENCHES = {
     "pga":         measure_pga,
     "mismatch":    measure_mismatch,
     "quadrature":  measure_quadrature,
+    "switch":      measure_switch,
 }
 
 

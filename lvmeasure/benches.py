@@ -11,6 +11,7 @@ import numpy as np
 from .figures import (
     CODES,
     STATES,
+    STEP_DEG,
     p1db_in_dbm,
     phase_spread_deg,
     quadrature_figures,
@@ -20,6 +21,7 @@ from .figures import (
     small_signal_gain_db,
     state_errors,
     states_ok,
+    switch_figures,
     wakeup_figures,
     worst_wakeup,
 )
@@ -31,6 +33,14 @@ SOURCE_OHM        = 100.0
 LOAD_OHM          = 100.0
 AMPLITUDE_MATCH   = 0.01
 RUNS              = ("a", "b")
+
+# edges of the switch bench by run and states, with their names
+SWITCH_EDGES = {
+    (1, 0, 4):  ("a", "up"),
+    (1, 4, 0):  ("a", "down"),
+    (2, 2, 10): ("b", "flip"),
+}
+SWITCH_SETTLED = ("up", "down")
 
 
 def _state_order(state, path):
@@ -291,3 +301,80 @@ def measure_mismatch(directory):
         figures[f"mean_deg_{corner}"] = spread["mean"]
         figures[f"mean_plus_3sigma_deg_{corner}"] = spread["mean_plus_3sigma"]
     return figures, []
+
+
+# ---- phase word change -----------------------------------------------
+
+def _switch_edges(path):
+    table = read_table(path, ("run", "state_from", "state_to", "t_edge",
+                              "t_stop"))
+    edges = {}
+    for run, first, second, t_edge, t_stop in zip(
+        table["run"], table["state_from"], table["state_to"],
+        table["t_edge"], table["t_stop"],
+    ):
+        key = (int(run), int(first), int(second))
+        if key != (run, first, second) or key not in SWITCH_EDGES:
+            raise MeasurementError(
+                f"{path}: run {run:g} from state {first:g} to {second:g} "
+                f"is not an edge of this bench"
+            )
+        if key in edges:
+            raise MeasurementError(f"{path}: run {run:g} from state "
+                                   f"{first:g} to {second:g} appears twice")
+        if not t_stop > t_edge:
+            raise MeasurementError(f"{path}: window of run {run:g} from "
+                                   f"state {first:g} ends before its edge")
+        edges[key] = (float(t_edge), float(t_stop))
+    missing = [SWITCH_EDGES[key][1] for key in SWITCH_EDGES if key not in edges]
+    if missing:
+        raise MeasurementError(f"{path}: no row for the {', '.join(missing)} "
+                               f"edge")
+    return edges
+
+
+def measure_switch(directory):
+    directory = Path(directory)
+    params_path = directory / "switch_params.txt"
+    params = read_table(params_path, ("vdd", "final_window"))
+    if params["vdd"].size != 1:
+        raise MeasurementError(f"{params_path}: expected exactly one row")
+    vdd = float(params["vdd"][0])
+    final_window = float(params["final_window"][0])
+    edges = _switch_edges(directory / "switch_edges.txt")
+
+    figures = {}
+    errors = []
+    waves = {}
+    for key, (run, name) in SWITCH_EDGES.items():
+        t_edge, t_stop = edges[key]
+        try:
+            if run not in waves:
+                waves[run] = read_table(
+                    directory / f"switch_{run}.txt",
+                    ("time", "vsrc", "vout", "itail_i", "itail_q", "code"),
+                    scale_is_time=True,
+                )
+            wave = waves[run]
+            result = switch_figures(
+                wave["time"], wave["vsrc"], wave["vout"],
+                [wave["itail_i"], wave["itail_q"]], wave["code"], vdd,
+                t_edge, t_stop, final_window,
+                STEP_DEG * (key[2] - key[1]), FREQUENCY_HZ,
+                settle=name in SWITCH_SETTLED,
+            )
+        except (MeasurementError, OSError) as error:
+            errors.append(f"{name} edge: {error}")
+            continue
+        for figure, value in result.items():
+            figures[f"switch_{figure}_{name}"] = value
+
+    # worse of both handovers, and the sign flip's tails
+    if all(f"switch_settle_ns_{name}" in figures for name in SWITCH_SETTLED):
+        figures = {"switch_settle_ns": max(
+            figures[f"switch_settle_ns_{name}"] for name in SWITCH_SETTLED
+        )} | figures
+    if "switch_tail_pct_flip" in figures:
+        figures = {"switch_tail_pct": figures.pop("switch_tail_pct_flip")} \
+            | figures
+    return figures, errors

@@ -7,7 +7,15 @@ import math
 import numpy as np
 
 from .table import MeasurementError
-from .waveform import crossing_time, excursion, settle_time
+from .waveform import (
+    crossing_time,
+    crossings,
+    excursion,
+    mean_excursion,
+    phase_settle_time,
+    ratio_phasor,
+    settle_time,
+)
 
 STATES            = 16
 CODES             = 15
@@ -19,6 +27,11 @@ SETTLE_TOLERANCE  = 0.03
 MIN_RESULTANT     = 1e-3
 NOISE_ROUNDING    = 1e-6
 KVL_TOLERANCE     = 0.01
+PHASE_BAND_DEG    = 1.0
+STEP_SLACK_DEG    = 30.0
+GAIN_SLACK        = 2.0
+EDGE_DELAY_MAX    = 2e-9
+BEFORE_WINDOW     = 8e-9
 
 
 def wrap_deg(angle):
@@ -249,3 +262,60 @@ def quadrature_figures(i_alone, q_alone):
         "quadrature_deg": float(wrap_deg(math.degrees(np.angle(ratio)))),
         "iq_ratio_db":    20.0 * math.log10(abs(ratio)),
     }
+
+
+# ---- phase word change -----------------------------------------------
+
+def code_edge(t, code, vdd, t_edge, t_stop):
+    # exactly one crossing of the marked pin inside the window
+    found = crossings(t, code, vdd / 2.0)
+    found = found[(found >= t_edge) & (found <= t_stop)]
+    if found.size != 1:
+        raise MeasurementError(
+            f"{found.size} crossings of the code pin between "
+            f"{t_edge:.6g} and {t_stop:.6g} s, not one"
+        )
+    edge = float(found[0])
+    if edge - t_edge > EDGE_DELAY_MAX:
+        raise MeasurementError(
+            f"code pin crosses at {edge:.6g} s, over "
+            f"{EDGE_DELAY_MAX:.3g} s after its edge at {t_edge:.6g} s"
+        )
+    return edge
+
+
+def switch_figures(t, vsrc, vout, currents, code, vdd, t_edge, t_stop,
+                   final_window, step_deg, freq, settle=True):
+    if not currents:
+        raise MeasurementError("no tail current to judge")
+    edge = code_edge(t, code, vdd, t_edge, t_stop)
+
+    # The step from the phase just before the edge to the final phase
+    # must be the state change, so that an exchanged edge, a flipped
+    # sign or a dead channel fails here.
+    before = ratio_phasor(t, vsrc, vout, freq, edge - BEFORE_WINDOW, edge)
+    after = ratio_phasor(t, vsrc, vout, freq, t_stop - final_window, t_stop)
+    step = float(wrap_deg(math.degrees(np.angle(after / before))))
+    if abs(wrap_deg(step - step_deg)) > STEP_SLACK_DEG:
+        raise MeasurementError(
+            f"phase steps {step:.1f} deg at {edge:.6g} s, not "
+            f"{step_deg:g} +/- {STEP_SLACK_DEG:g} deg"
+        )
+    gain = abs(after / before)
+    if not 1.0 / GAIN_SLACK <= gain <= GAIN_SLACK:
+        raise MeasurementError(
+            f"gain changes by a factor of {gain:.3g} at {edge:.6g} s"
+        )
+
+    figures = {
+        "step_deg": step,
+        "tail_pct": 100.0 * max(
+            mean_excursion(t, current, freq, edge, t_stop, final_window)[0]
+            for current in currents
+        ),
+    }
+    if settle:
+        settled = phase_settle_time(t, vsrc, vout, freq, edge, t_stop,
+                                    final_window, PHASE_BAND_DEG)
+        figures["settle_ns"] = (settled - edge) * 1e9
+    return figures

@@ -160,3 +160,167 @@ def excursion(t, i, t_start, final_window):
     # of the final value, so the sign of the current does not matter.
     relative = i[t >= t_start] / final - 1.0
     return float(relative.max()), float(-relative.min())
+
+
+# ---- all crossings ---------------------------------------------------
+
+def crossings(t, v, level):
+    t, v = _waveform(t, v)
+    found = ((v[:-1] < level) & (v[1:] >= level)) | \
+            ((v[:-1] > level) & (v[1:] <= level))
+    k = np.flatnonzero(found)
+    return t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+
+
+# ---- phase against time ----------------------------------------------
+
+TRACK_PERIODS = 4
+TRACK_STEP    = 0.5
+
+
+def ratio_phasor(t, reference, v, freq, t_start, t_stop):
+    source = tone_phasor(t, reference, freq, t_start, t_stop)
+    output = tone_phasor(t, v, freq, t_start, t_stop)
+    if source == 0.0 or output == 0.0:
+        raise MeasurementError(
+            f"no tone from {t_start:.6g} to {t_stop:.6g} s"
+        )
+    return output / source
+
+
+def phase_track(t, reference, v, freq, t_start, t_stop,
+                periods=TRACK_PERIODS, step=TRACK_STEP):
+    t, v = _waveform(t, v)
+    _, reference = _waveform(t, reference)
+
+    # Centred windows of whole periods, one every half period. The first
+    # window straddles t_start, so the track begins exactly there.
+    span = periods / freq
+    if t_start - span / 2.0 < t[0] or t_stop > t[-1]:
+        raise MeasurementError(
+            f"track from {t_start:.6g} to {t_stop:.6g} s does not fit "
+            f"the record ({t[0]:.6g} to {t[-1]:.6g} s)"
+        )
+    centres = np.arange(t_start, t_stop - span / 2.0, step / freq)
+    if centres.size < 2:
+        raise MeasurementError(
+            f"track from {t_start:.6g} to {t_stop:.6g} s is shorter "
+            f"than its window"
+        )
+
+    # each window sees only its own stretch of the record
+    low = np.searchsorted(t, centres - span / 2.0, side="right") - 1
+    high = np.searchsorted(t, centres + span / 2.0, side="left") + 1
+    ratios = np.empty(centres.size, dtype=complex)
+    for n, centre in enumerate(centres):
+        part = slice(max(low[n], 0), high[n])
+        ratios[n] = ratio_phasor(t[part], reference[part], v[part], freq,
+                                 centre - span / 2.0, centre + span / 2.0)
+    return centres, ratios
+
+
+def phase_settle_time(t, reference, v, freq, t_start, t_stop, final_window,
+                      tolerance_deg=1.0):
+    if not 0.0 < final_window < t_stop - t_start:
+        raise MeasurementError(
+            f"final window of {final_window:.6g} s does not fit between "
+            f"{t_start:.6g} and {t_stop:.6g} s"
+        )
+    final = ratio_phasor(t, reference, v, freq, t_stop - final_window,
+                         t_stop)
+    centres, ratios = phase_track(t, reference, v, freq, t_start, t_stop)
+    error = np.degrees(np.angle(ratios / final))
+
+    # steady over the final window
+    last = centres >= t_stop - final_window
+    spread = float(np.ptp(error[last]))
+    if spread > tolerance_deg / 3.0:
+        raise MeasurementError(
+            f"phase not settled by {t_stop:.6g} s (it moves "
+            f"{spread:.3g} deg over the last {final_window:.3g} s)"
+        )
+
+    # The band narrows by what the phase still moves at the end, so that
+    # a final value that is still drifting lengthens the settling time
+    # and never shortens it.
+    band = tolerance_deg - spread
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return float(t_start)
+    k = outside[-1]
+    if k + 1 == centres.size or centres[k] >= t_stop - final_window:
+        raise MeasurementError(
+            f"phase not settled by {t_stop:.6g} s (outside the band "
+            f"inside the final window)"
+        )
+    a, b = abs(error[k]), abs(error[k + 1])
+    time = centres[k] + (a - band) / (a - b) * (centres[k + 1] - centres[k])
+    return float(time)
+
+
+# ---- carrier-period mean ---------------------------------------------
+
+MEAN_STEADY = 0.01
+
+
+def _running_integral(t, i):
+    return np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1])
+                                            * np.diff(t))))
+
+
+def _integral_at(t, i, cumulative, x):
+    # exact for the piecewise-linear record
+    k = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
+    h = x - t[k]
+    slope = (i[k + 1] - i[k]) / (t[k + 1] - t[k])
+    return cumulative[k] + i[k] * h + 0.5 * slope * h * h
+
+
+def period_mean(t, i, freq, centres):
+    t, i = _waveform(t, i)
+    centres = np.asarray(centres, dtype=float)
+    half = 0.5 / freq
+    if centres.size == 0:
+        raise MeasurementError("no point to average at")
+    if centres.min() - half < t[0] or centres.max() + half > t[-1]:
+        raise MeasurementError(
+            "a carrier period about a point falls outside the record"
+        )
+    cumulative = _running_integral(t, i)
+    return (_integral_at(t, i, cumulative, centres + half)
+            - _integral_at(t, i, cumulative, centres - half)) * freq
+
+
+def mean_excursion(t, i, freq, t_start, t_stop, final_window,
+                   steady=MEAN_STEADY):
+    t, i = _waveform(t, i)
+    half = 0.5 / freq
+    if not (t[0] + half <= t_start and t_stop <= t[-1]
+            and 0.0 < final_window < t_stop - t_start):
+        raise MeasurementError(
+            f"window {t_start:.6g} to {t_stop:.6g} s with a final stretch "
+            f"of {final_window:.6g} s does not fit the record"
+        )
+
+    # The mean over one carrier period takes out the carrier's ripple and
+    # its harmonics but keeps any dip of a nanosecond or more.
+    inside = (t > t_start) & (t < t_stop - half)
+    centres = np.concatenate(([t_start], t[inside], [t_stop - half]))
+    mean = period_mean(t, i, freq, centres)
+
+    # settled value over the final stretch, and steady there
+    cumulative = _running_integral(t, i)
+    settled = float((_integral_at(t, i, cumulative, t_stop)
+                     - _integral_at(t, i, cumulative,
+                                    t_stop - final_window)) / final_window)
+    if settled == 0.0:
+        raise MeasurementError("settled current is zero")
+    relative = mean / settled - 1.0
+    last = centres >= t_stop - final_window
+    spread = float(np.ptp(relative[last]))
+    if spread > steady:
+        raise MeasurementError(
+            f"current not settled by {t_stop:.6g} s (its mean moves "
+            f"{100.0 * spread:.3g} % over the last {final_window:.3g} s)"
+        )
+    return float(np.abs(relative).max()), settled

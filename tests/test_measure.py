@@ -14,8 +14,10 @@ from lvmeasure import (
     MeasurementError,
     TableError,
     crossing_time,
+    mean_excursion,
     noise_figure_db,
     p1db_in_dbm,
+    phase_settle_time,
     phase_spread_deg,
     quadrature_figures,
     read_table,
@@ -28,6 +30,7 @@ from lvmeasure import (
     wakeup_figures,
     worst_wakeup,
 )
+from lvmeasure.figures import code_edge
 from lvmeasure.waveform import excursion
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -765,11 +768,284 @@ def test_function_bench(tmp_path, flip_q, expected):
     assert (figures["rms_phase_error_deg"] < 0.6) == (not flip_q)
 
 
+# ---- phase word change -----------------------------------------------
+
+SWITCH_COLUMNS = ["time", "vsrc", "vout", "itail_i", "itail_q", "code"]
+SWITCH_EDGES   = {"a": (20e-9, 170e-9), "b": (20e-9,)}
+SWITCH_STOPS   = {"a": 320e-9, "b": 120e-9}
+CODE_DELAY     = 0.15e-9
+TAIL           = 4.5e-3
+BAND           = math.tan(math.radians(1.0))
+
+
+def code_pin(t, crossings, vdd=1.8):
+    # 100 ps ramps, each crossing half supply at its given time
+    level = np.zeros_like(t)
+    for n, at in enumerate(crossings):
+        ramp = np.clip((t - at) / 100e-12 + 0.5, 0.0, 1.0)
+        level = level + (ramp if n % 2 == 0 else -ramp)
+    return vdd * level
+
+
+def approach(t, at, tau):
+    # 1 before the edge, falling to 0 after it with time constant tau
+    return np.where(t < at, 1.0, np.exp(-np.clip(t - at, 0.0, None) / tau))
+
+
+def phase_run(t, crossings, taus):
+    # the phase of each state approaches its final value exponentially
+    up, down = crossings
+    phase = np.where(t < up, 0.0, 90.0 * (1.0 - approach(t, up, taus[0])))
+    phase = np.where(t < down, phase, 90.0 * approach(t, down, taus[1]))
+    return np.exp(1j * np.radians(phase))
+
+
+def remnant_run(t, crossings, remnants, taus):
+    # the incoming channel turns on at once and the outgoing one decays
+    up, down = crossings
+    i_weight = np.where(t < up, 1.0,
+                        remnants[0] * np.exp(-np.clip(t - up, 0.0, None)
+                                             / taus[0]))
+    q_weight = np.where(t < up, 0.0, 1.0)
+    after = t >= down
+    q_weight = np.where(after, remnants[1] * np.exp(
+        -np.clip(t - down, 0.0, None) / taus[1]), q_weight)
+    i_weight = np.where(after, 1.0, i_weight)
+    return i_weight + 1j * q_weight
+
+
+def flip_run(t, at):
+    # 45 to 225 degrees, both signs at once
+    return np.where(t < at, 1.0, -1.0) * (1.0 + 1.0j) / math.sqrt(2.0)
+
+
+def tail_run(t, ripple, dips=(), sign=1.0):
+    # carrier ripple at f and 2f, and flat dips with 0.2 ns sides
+    current = TAIL * (1.0 + ripple * np.cos(OMEGA * t + 0.7)
+                      + ripple * np.cos(2.0 * OMEGA * t - 0.3))
+    for start, width, depth in dips:
+        shape = np.clip(np.minimum(t - start, start + width - t) / 0.2e-9,
+                        0.0, 1.0)
+        current = current - depth * TAIL * shape
+    return sign * current
+
+
+def switch_case(directory, phasors, tails=None, seed=51, gain=0.6):
+    # tails[run] holds the I and Q tail currents, as functions of time
+    for run in "ab":
+        t = time_grid(SWITCH_STOPS[run], seed=seed + ord(run))
+        t = np.append(t[t < SWITCH_STOPS[run] - 1e-12], SWITCH_STOPS[run])
+        crossings = [at + CODE_DELAY for at in SWITCH_EDGES[run]]
+        vsrc = 0.0447 * np.cos(OMEGA * t + 0.4)
+        phasor = gain * 0.0447 * np.exp(1j * (0.4 - 2.2)) * \
+            phasors[run](t, crossings)
+        vout = np.real(phasor * np.exp(1j * OMEGA * t))
+        currents = (tails or {}).get(run, (lambda t: tail_run(t, 0.08),) * 2)
+        write_table(directory / f"switch_{run}.txt", SWITCH_COLUMNS,
+                    [t, vsrc, vout, -currents[0](t), -currents[1](t),
+                     code_pin(t, crossings)])
+    write_table(directory / "switch_params.txt", ["vdd", "final_window"],
+                [[1.8], [20e-9]])
+    write_table(directory / "switch_edges.txt",
+                ["run", "state_from", "state_to", "t_edge", "t_stop"],
+                [[1, 1, 2], [0, 4, 2], [4, 0, 10], [20e-9, 170e-9, 20e-9],
+                 [170e-9, 320e-9, 120e-9]])
+
+
+def phase_case(directory, taus, **keywords):
+    switch_case(directory, {
+        "a": lambda t, crossings: phase_run(t, crossings, taus),
+        "b": lambda t, crossings: flip_run(t, crossings[0]),
+    }, **keywords)
+
+
+def remnant_case(directory, remnants, taus, **keywords):
+    switch_case(directory, {
+        "a": lambda t, crossings: remnant_run(t, crossings, remnants, taus),
+        "b": lambda t, crossings: flip_run(t, crossings[0]),
+    }, **keywords)
+
+
+@pytest.mark.parametrize("taus", [(12e-9, 18e-9), (18e-9, 12e-9)])
+def test_switch_settling_of_an_exponential_phase(tmp_path, taus):
+    phase_case(tmp_path, taus)
+    code, figures = run_cli("switch", tmp_path)
+    assert code == 0
+
+    # 90 degrees falls to 1 degree after tau ln 90
+    up, down = (tau * 1e9 * math.log(90.0) for tau in taus)
+    assert figures["switch_settle_ns_up"] == pytest.approx(up, abs=0.3)
+    assert figures["switch_settle_ns_down"] == pytest.approx(down, abs=0.3)
+    assert figures["switch_settle_ns"] == pytest.approx(max(up, down),
+                                                        abs=0.3)
+    assert figures["switch_step_deg_up"] == pytest.approx(90.0, abs=0.1)
+    assert figures["switch_step_deg_down"] == pytest.approx(-90.0, abs=0.1)
+    assert abs(figures["switch_step_deg_flip"]) == pytest.approx(180.0,
+                                                                 abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switch_settling_of_a_remnant(tmp_path, order):
+    # A remnant x of the outgoing channel leaves atan(x) of phase error.
+    remnants, taus = ((0.3, 0.6), (10e-9, 6e-9)[::order])
+    remnant_case(tmp_path, remnants, taus)
+    code, figures = run_cli("switch", tmp_path)
+    assert code == 0
+    up, down = (tau * 1e9 * math.log(x / BAND)
+                for x, tau in zip(remnants, taus))
+    assert figures["switch_settle_ns_up"] == pytest.approx(up, abs=0.3)
+    assert figures["switch_settle_ns_down"] == pytest.approx(down, abs=0.3)
+    assert figures["switch_settle_ns"] == pytest.approx(max(up, down),
+                                                        abs=0.3)
+
+
+def test_switch_slow_remnant_misses_the_row(tmp_path):
+    # Within 1 degree of the true final phase after 113.3 ns. The last
+    # 20 ns still move 0.28 degrees, which narrows the band.
+    remnant_case(tmp_path, (1.0, 0.2), (28e-9, 5e-9))
+    code, figures = run_cli("switch", tmp_path)
+    assert code == 0
+    assert 100.0 < figures["switch_settle_ns_up"] < 113.3
+    assert figures["switch_settle_ns"] == figures["switch_settle_ns_up"]
+
+
+def test_switch_fails_when_the_phase_never_settles(tmp_path):
+    remnant_case(tmp_path, (0.2, 1.0), (5e-9, 60e-9))
+    code, figures = run_cli("switch", tmp_path)
+    assert code != 0
+    assert "switch_settle_ns_up" in figures
+    assert "switch_settle_ns_down" not in figures
+    assert "switch_settle_ns" not in figures
+    assert "switch_tail_pct" in figures
+
+
+def test_phase_settle_time_rejects_a_late_excursion():
+    t = np.append(time_grid(149.99e-9, seed=52), 150e-9)
+    vsrc = np.cos(OMEGA * t)
+    phase = np.where((t > 135e-9) & (t < 137e-9), 2.0, 0.0)
+    vout = np.cos(OMEGA * t + np.radians(phase))
+    with pytest.raises(MeasurementError, match="not settled"):
+        phase_settle_time(t, vsrc, vout, FREQ, 5e-9, 150e-9, 20e-9)
+
+
+@pytest.mark.parametrize("depths", [(0.011, 0.024), (0.024, 0.011)])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_switch_tail_dip_survives_the_carrier_mean(tmp_path, depths, sign):
+    # 2 ns flat dips, 1 ns after the edge, under 8 % ripple at f and 2f
+    edge = SWITCH_EDGES["b"][0] + CODE_DELAY
+    tails = {"b": tuple(
+        lambda t, depth=depth: tail_run(t, 0.08, [(edge + 1e-9, 2e-9, depth)],
+                                        sign)
+        for depth in depths)}
+    phase_case(tmp_path, (10e-9, 10e-9), tails=tails)
+    code, figures = run_cli("switch", tmp_path)
+    assert code == 0
+    assert figures["switch_tail_pct"] == pytest.approx(2.4, abs=0.02)
+    assert figures["switch_tail_pct_up"] < 0.02
+    assert figures["switch_tail_pct_down"] < 0.02
+
+
+def test_mean_excursion_of_ripple_alone():
+    t = np.append(time_grid(119.99e-9, seed=53), 120e-9)
+    current = tail_run(t, 0.08)
+    found, settled = mean_excursion(t, current, FREQ, 20e-9, 120e-9, 20e-9)
+    assert found < 2e-4
+    assert settled == pytest.approx(TAIL, rel=1e-4)
+
+    # the raw samples would read the ripple
+    assert np.max(np.abs(current / TAIL - 1.0)) > 0.1
+
+
+def test_mean_excursion_needs_a_settled_current():
+    t = np.append(time_grid(119.99e-9, seed=54), 120e-9)
+    current = TAIL * (1.0 - 0.5 * np.exp(-t / 40e-9))
+    with pytest.raises(MeasurementError, match="not settled"):
+        mean_excursion(t, current, FREQ, 20e-9, 120e-9, 20e-9)
+
+
+@pytest.mark.parametrize("fault", ["q_flipped", "iq_swapped", "q_dead"])
+def test_switch_fails_on_a_wrong_quadrant(tmp_path, fault):
+    def wrong(t, crossings):
+        phasor = phase_run(t, crossings, (10e-9, 10e-9))
+        if fault == "q_flipped":
+            return phasor.real - 1j * phasor.imag
+        if fault == "iq_swapped":
+            return phasor.imag + 1j * phasor.real
+        return phasor.real + 0.02j * phasor.imag
+
+    switch_case(tmp_path, {"a": wrong,
+                           "b": lambda t, crossings: flip_run(t, crossings[0])})
+    code, figures = run_cli("switch", tmp_path)
+    assert code != 0
+    for name in ("switch_settle_ns", "switch_settle_ns_up",
+                 "switch_settle_ns_down"):
+        assert name not in figures
+    assert "switch_tail_pct" in figures
+
+
+def test_switch_fails_when_the_sign_does_not_flip(tmp_path):
+    switch_case(tmp_path, {
+        "a": lambda t, crossings: phase_run(t, crossings, (10e-9, 10e-9)),
+        "b": lambda t, crossings: flip_run(t, 1.0),
+    })
+    code, figures = run_cli("switch", tmp_path)
+    assert code != 0
+    assert "switch_tail_pct" not in figures
+    assert "switch_settle_ns" in figures
+
+
+def test_code_edge_needs_one_crossing_near_its_edge():
+    t = np.linspace(0.0, 100e-9, 20001)
+    assert code_edge(t, code_pin(t, [20.15e-9]), 1.8, 20e-9,
+                     80e-9) == pytest.approx(20.15e-9, abs=1e-13)
+    with pytest.raises(MeasurementError, match="2 crossings"):
+        code_edge(t, code_pin(t, [20.15e-9, 21e-9]), 1.8, 20e-9, 80e-9)
+    with pytest.raises(MeasurementError, match="0 crossings"):
+        code_edge(t, np.zeros_like(t), 1.8, 20e-9, 80e-9)
+    with pytest.raises(MeasurementError, match="after its edge"):
+        code_edge(t, code_pin(t, [25e-9]), 1.8, 20e-9, 80e-9)
+
+
+@pytest.mark.parametrize("garble", ["no_params", "no_edge_row", "extra_row",
+                                    "bad_field", "no_run_b", "no_code"])
+def test_switch_fails_on_a_missing_or_garbled_table(tmp_path, garble):
+    phase_case(tmp_path, (10e-9, 10e-9))
+    edges = tmp_path / "switch_edges.txt"
+    lines = edges.read_text().splitlines()
+    if garble == "no_params":
+        (tmp_path / "switch_params.txt").unlink()
+    elif garble == "no_edge_row":
+        edges.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
+    elif garble == "extra_row":
+        edges.write_text("\n".join(lines + ["1 0 8 2e-08 1.7e-07"]) + "\n")
+    elif garble == "bad_field":
+        edges.write_text("\n".join(lines[:1] + ["1 0 4 2e-08 1.7e-0x7"]
+                                   + lines[2:]) + "\n")
+    elif garble == "no_run_b":
+        (tmp_path / "switch_b.txt").unlink()
+    else:
+        path = tmp_path / "switch_a.txt"
+        table = read_table(path, SWITCH_COLUMNS, scale_is_time=True)
+        names = SWITCH_COLUMNS[:-1]
+        write_table(path, names, [table[name] for name in names])
+
+    code, figures = run_cli("switch", tmp_path)
+    assert code != 0
+    if garble == "no_run_b":
+        assert "switch_tail_pct" not in figures
+        assert "switch_settle_ns" in figures
+    elif garble == "no_code":
+        assert "switch_settle_ns" not in figures
+        assert "switch_tail_pct" in figures
+    else:
+        assert figures == {}
+
+
 # ---- command line failures -------------------------------------------
 
 def test_cli_fails_on_missing_input(tmp_path):
     for bench in ("states", "compression", "wakeup", "function", "pga",
-                  "mismatch", "quadrature"):
+                  "mismatch", "quadrature", "switch"):
         code, figures = run_cli(bench, tmp_path)
         assert code != 0
         assert figures == {}
