@@ -4,7 +4,7 @@
 
 PYTHON    ?= python3
 CONFIG    := signoff/lowland_vector.toml
-BENCHES   := states power compression noise wakeup powerdown function
+BENCHES   := states power compression noise wakeup powerdown switch function
 
 # each bench runs at the corner of its row; CORNER=... overrides
 corner_wakeup    := slow

@@ -32,6 +32,11 @@ XDUT   inp inn outp outn vdd pref vssi vssq bias_en
 .control
 set num_threads=1
 save outp outn vdd sp sn inp inn vsp#branch vsn#branch
+* gate lines of both PGAs, for the off-line margin
+set lines = ( ip3 ip2 ip1 ip0 in3 in2 in1 in0 id3 id2 id1 id0 qp3 qp2 qp1 qp0 qn3 qn2 qn1 qn0 qd3 qd2 qd1 qd0 )
+foreach line $lines
+  save xdut.xcore.$line
+end
 
 * decode table, round(15 cos) and round(15 sin) of 22.5 k degrees
 set ai = ( 15 14 11 6 0 -6 -11 -14 -15 -14 -11 -6 0 6 11 14 )
@@ -41,6 +46,11 @@ op
 let high = v(vdd)
 set high = "$&high"
 echo "state s21_re s21_im vs_re vs_im vin_re vin_im iin_re iin_im" > states.txt
+set header = state
+foreach line $lines
+  set header = "$header $line"
+end
+echo "$header" > lines.txt
 
 set state = 0
 repeat 16
@@ -59,6 +69,21 @@ repeat 16
     alter VIM$bit dc = $&bi
     alter VQM$bit dc = $&bq
   end
+
+  * The AC analysis keeps no DC levels, so the operating point is taken
+  * once more for the lines, in the four states that turn every line of
+  * both PGAs on in one of them and off in another.
+  let leveled = $state eq 0 | $state eq 4 | $state eq 8 | $state eq 12
+  if leveled
+    op
+    set row = $state
+    foreach line $lines
+      let level = v(xdut.xcore.$line)
+      set row = "$row $&level"
+    end
+    echo "$row" >> lines.txt
+  end
+
   ac lin 1 2.45e9 2.45e9
   let s21 = 2 * (v(outp) - v(outn))
   let re = real(s21)

@@ -11,6 +11,8 @@ import numpy as np
 from .figures import (
     CODES,
     STATES,
+    line_names,
+    offline_margin_v,
     STEP_DEG,
     p1db_in_dbm,
     phase_spread_deg,
@@ -90,6 +92,17 @@ def measure_states(directory):
         figures[f"phase_deg_{k}"] = float(phase[k])
         figures[f"gain_db_{k}"] = float(gain[k])
         figures[f"s11_db_{k}"] = float(s11_db[k])
+
+    # DC level of every gate line in every state
+    lines_path = Path(directory) / "lines.txt"
+    lines = read_table(lines_path, ["state"] + line_names())
+    try:
+        margin = offline_margin_v(lines["state"],
+                                  {name: lines[name]
+                                   for name in line_names()})
+    except MeasurementError as error:
+        raise MeasurementError(f"{lines_path}: {error}") from None
+    figures["offline_margin_mv"] = 1e3 * margin
     return figures, []
 
 

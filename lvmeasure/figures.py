@@ -93,6 +93,76 @@ def states_ok(phase_deg, tolerance_deg=STEP_DEG / 2.0):
     return int(np.count_nonzero(np.abs(residuals) <= tolerance_deg))
 
 
+# ---- gate lines ------------------------------------------------------
+
+CHANNELS = ("i", "q")
+LINES    = ("p", "n", "d")
+BITS     = 4
+FULL     = 15
+
+
+def state_codes(state):
+    angle = math.radians(STEP_DEG * state)
+    return round(FULL * math.cos(angle)), round(FULL * math.sin(angle))
+
+
+def line_on(code, bit):
+    if not (abs(code) >> bit) & 1:
+        return "d"
+    return "n" if code < 0 else "p"
+
+
+def line_names():
+    return [f"{channel}{line}{bit}" for channel in CHANNELS
+            for line in LINES for bit in range(BITS - 1, -1, -1)]
+
+
+def offline_margin_v(states, levels):
+    """Smallest gap between the lowest on line and the highest off line
+    of one PGA, over the states and both channels. levels maps each of
+    line_names() to one voltage a state. Every line must be on in at
+    least one of the states and off in another."""
+    states = np.asarray(states)
+    if len(set(states.tolist())) != states.size or not np.all(
+            np.isin(states, np.arange(STATES))):
+        raise MeasurementError("states must be distinct and within 0 to 15")
+    never_on = set(line_names())
+    never_off = set(line_names())
+    for state in states:
+        codes = dict(zip(CHANNELS, state_codes(int(state))))
+        for channel in CHANNELS:
+            for bit in range(BITS):
+                wanted = line_on(codes[channel], bit)
+                for line in LINES:
+                    name = f"{channel}{line}{bit}"
+                    (never_on if line == wanted else never_off).discard(name)
+    for lines, what in ((never_on, "on"), (never_off, "off")):
+        if lines:
+            raise MeasurementError(
+                f"lines never {what} in these states: "
+                f"{' '.join(sorted(lines))}"
+            )
+    worst = math.inf
+    for row, state in enumerate(states):
+        codes = dict(zip(CHANNELS, state_codes(int(state))))
+        for channel in CHANNELS:
+            on, off = [], []
+            for bit in range(BITS):
+                wanted = line_on(codes[channel], bit)
+                for line in LINES:
+                    value = float(levels[f"{channel}{line}{bit}"][row])
+                    if not math.isfinite(value):
+                        raise MeasurementError(
+                            f"state {state}: line {channel}{line}{bit} "
+                            f"has no level"
+                        )
+                    (on if line == wanted else off).append(value)
+            worst = min(worst, min(on) - max(off))
+    if not math.isfinite(worst):
+        raise MeasurementError("no state to take a margin from")
+    return worst
+
+
 # ---- magnitude codes of one PGA --------------------------------------
 
 def phase_spread_deg(phase_deg):

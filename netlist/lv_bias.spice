@@ -3,12 +3,6 @@
 * ----------------------------------------------------------------------
 .subckt lv_bias IREF BIAS_EN VG VCAS VCMB VDD VSS
 
-* ---- enable -----------------------------------------------------------
-XENP  ENB   BIAS_EN VDD  VDD  sky130_fd_pr__pfet_01v8  W=1    L=0.15  nf=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XENN  ENB   BIAS_EN VSS  VSS  sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1
-+     ad=0.15 as=0.15 pd=1.58 ps=1.58
-
 * ---- reference input --------------------------------------------------
 * The series switch opens the IREF leg in power-down, so the reference
 * current itself stops rather than being steered to VSS. It sits at the
@@ -27,28 +21,31 @@ XSWD  SOUT  BIAS_EN VSS VSS   sky130_fd_pr__nfet_01v8  W=4    L=0.15  nf=1
 * ---- PMOS mirror, 10 uA a unit ----------------------------------------
 * gm/ID 12 at L=0.3: 2.1 uA/um, so W=5 a unit, for headroom under VCMB
 * at the slow corner
-XMP0  PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=5
+XMP0  PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=5  mult=5
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPG  VG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=6
+XMPG  VGH   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=6  mult=6
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPC  VCAS  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=5
+XMPC  VCAS  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=5  mult=5
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPM  VCMB  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=10
+XMPM  VCMB  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=10  mult=10
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- VG, transconductor replica --------------------------------------
-* 60 uA in a 1/2.5 replica of a unit, cascoded from VCAS so that its
-* drain sits where the PGA's transconductor drains do
-XRC   VG    VCAS  RTD   VSS   sky130_fd_pr__nfet_01v8  W=3.2  L=0.15  nf=1
-+     ad=0.93 as=0.93 pd=6.98 ps=6.98
+* 60 uA in a 1/2.5 replica of a unit. Its drain must sit where the PGA's
+* transconductor drains do. A wide device stacked on it, with its gate a
+* resistor drop above VG, holds it there within about 40 mV over the
+* corners. The stack is self-contained on purpose: a cascode gated from
+* VCAS did the same, but its loop through the VCAS branch sent the
+* operating point of most mismatch samples through gmin stepping.
+XRUP  VGH   VG    VSS   sky130_fd_pr__res_high_po  W=1  L=8
+XRC   VG    VGH   RTD   VSS   sky130_fd_pr__nfet_01v8  W=16   L=0.15  nf=2
++     ad=2.32 as=2.32 pd=17.16 ps=17.16
 XRT   RTD   VG    VSS   VSS   sky130_fd_pr__nfet_01v8  W=3.2  L=0.15  nf=1
 +     ad=0.93 as=0.93 pd=6.98 ps=6.98
 
 * ---- VCAS, cascode replica -------------------------------------------
-* Biases only the replica's cascode now that the gate lines are driven
-* by the control blocks. 50 uA at the PGA cascodes' density
-* (18.75 uA/um); the source resistor puts the replica drain where the
-* control blocks put the transconductor drains.
+* The control blocks copy its 50 uA as their current reference, through
+* a device and source resistor of the same size.
 XCR   VCAS  VCAS  CRS   VSS   sky130_fd_pr__nfet_01v8  W=2.7  L=0.15  nf=1
 +     ad=0.78 as=0.78 pd=6.98 ps=6.98
 XRCR  CRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
@@ -56,24 +53,27 @@ XRCR  CRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
 XCRES VCAS  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30
 
 * ---- VCMB, combiner replica ------------------------------------------
-* 100 uA at the combiner's density (10.8 uA/um). The 5 kohm source
-* resistor sets the summing nodes near 0.5 V, about 0.25 V over the
-* transconductor drains that the control's SRC sets, for the cascodes'
-* VDS.
+* 100 uA at the combiner's density (10.8 uA/um). The source resistor
+* sets the summing nodes about 0.25 V over the transconductor drains
+* that the control's SRC sets, for the cascodes' VDS.
 XMR   VCMB  VCMB  MRS   VSS   sky130_fd_pr__nfet_01v8  W=9.2  L=0.15  nf=2
 +     ad=1.33 as=2.67 pd=9.78 ps=19.56
-XRMR  MRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=16
-XCMB  VCMB  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30  m=3
+XRMR  MRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.3
+XCMB  VCMB  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30  m=3  mult=3
 
-* ---- power-down clamps ------------------------------------------------
-XPDP  PG    BIAS_EN VDD VDD   sky130_fd_pr__pfet_01v8  W=1    L=0.15  nf=1
-+     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDG  VG    ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.15  nf=1
-+     ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPDC  VCAS  ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.15  nf=1
-+     ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPDM  VCMB  ENB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.15  nf=1
-+     ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- power-down -------------------------------------------------------
+* With the IREF leg open, a weak always-on pfet holds PG at VDD and cuts
+* every mirror, and each bias line falls to VSS through its own 0.5 Mohm.
+* Both cost a few uA while on. Switches from an inverted enable did the
+* same, but the operating point starts every MOSFET at its threshold,
+* so the off switches began conducting, pulled the replicas far off
+* their solution, and most mismatch samples went through gmin stepping.
+* ngspice then took about ten times the iterations for each one.
+XPDP  PG    VSS   VDD   VDD   sky130_fd_pr__pfet_01v8  W=0.42 L=20    nf=1
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRPG  VG    VSS   VSS   sky130_fd_pr__res_high_po  W=0.35  L=490
+XRPC  VCAS  VSS   VSS   sky130_fd_pr__res_high_po  W=0.35  L=490
+XRPM  VCMB  VSS   VSS   sky130_fd_pr__res_high_po  W=0.35  L=490
 
 * wiring estimate
 CWVG  VG    VSS   30f

@@ -5,27 +5,27 @@
 * sink from one line to another, so the two line currents always add up
 * to one line current and the cascodes pass the slot current from one
 * line to the other with neither overlap nor gap. An off line rests at a
-* clamp level just below conduction, so it needs little charge to turn
-* on, and a delayed keeper holds it there once it has been off for about
-* 20 ns, whatever the mismatch of its pull-up against its sink.
+* clamp level a fixed drop below the on level, and a delayed keeper
+* holds it there once it has been off for about 20 ns, whatever the
+* mismatch of its pull-up against its sink.
+*
+* Every copy made with m carries mult as well, so that ngspice gives it
+* the mismatch of that many separate devices.
 
 * ---- gate line, one slot ---------------------------------------------
-* Copies made with m are separate devices, one a slot, so mult gives
-* their shared mismatch draw the spread of that many units, as the kit's
-* models expect.
-* The diode copies the slot's cascodes at their own density
-* (18.75 uA/um at L=0.15), so an on line sits one cascode VGS above SRC
-* and the transconductor drains sit near SRC. The clamp follower holds
-* an off line at VCL less one VGS, the clamp level below.
+* 6 uA a slot charges a slot's 30 fF of line by the clamp drop within
+* the 4 ns steering edge. The diode runs below the cascodes' density, so
+* the transconductor drains sit about 55 mV under SRC at tt. Its area
+* keeps the line level within about 11 mV (one sigma) for the LSB group,
+* where a minimum device would spread by 44 mV.
 .subckt lv_pga_ctl_line LINE SRC PG VCL VDD VSS slots=1
-* one 9 uA unit of the mirror a slot, L=1 for the match with the sink
-XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m={slots} mult={slots}
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 9 uA in W=0.5: the cascodes' 18.75 uA/um
-XRD   LINE  LINE  SRC   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots} mult={slots}
-+     ad=0.15 as=0.15 pd=1.58 ps=1.58
-* clamp follower at the keeper's 1 uA: 0.5 uA/um, the density of XFR
-XCL   VDD   VCL   LINE  VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.15  nf=1  m={slots} mult={slots}
+* L=1 for the match with the sink
+XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=3.3  L=1     nf=1  m={slots} mult={slots}
++     ad=0.96 as=0.96 pd=7.18 ps=7.18
+XRD   LINE  LINE  SRC   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.3   nf=1  m={slots} mult={slots}
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp follower, at the density of its replica XFR
+XCL   VDD   VCL   LINE  VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.5   nf=1  m={slots} mult={slots}
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends lv_pga_ctl_line
 
@@ -37,8 +37,8 @@ XCL   VDD   VCL   LINE  VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.15  nf=1  m={s
 * its current; the 3 % is the gap a handover leaves between the lines.
 .subckt lv_pga_ctl_steer A B GA GB PG VDD VSS slots=1
 * same unit as the pull-up
-XREF  X     PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m={slots} mult={slots}
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
+XREF  X     PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=3.3  L=1     nf=1  m={slots} mult={slots}
++     ad=0.96 as=0.96 pd=7.18 ps=7.18
 * switches, short for speed; they steer fully, so their match is free
 XSA   NA    GA    X     VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,10 +92,10 @@ XMN   Y     A     VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1
 
 * ---- delayed keeper ---------------------------------------------------
 * OFF high means the line is to be off. The keeper sinks 1 uA a slot, a
-* ninth of the line current and about three times the spread that
-* mismatch gives a pull-up against its sink by hand, so the clamp
-* follower holds the line at the clamp level. It engages about 20 ns after OFF
-* rises, when the handover is over, and lets go as soon as OFF falls.
+* sixth of the line current and several times the spread that mismatch
+* gives a pull-up against its sink, so the clamp follower holds the
+* line at the clamp level. It engages about 20 ns after OFF rises,
+* when the handover is over, and lets go as soon as OFF falls.
 .subckt lv_pga_ctl_keep OFF LINE VKB VDD VSS slots=1
 * 20 ns: about 110 kohm of res_high_po against 0.2 pF
 XRK   OFF   OFFD  VSS   sky130_fd_pr__res_high_po  W=0.35  L=120
@@ -155,40 +155,47 @@ XB3   M3 S SB P3 N3 D3 SRC VO PG VCL VKB VDD VSS  lv_pga_ctl_bit  slots=8
 * ---- current reference ----------------------------------------------
 * A copy of the VCAS replica at its own density and source resistor
 * carries the replica's 50 uA, which the pfet diode turns into the gate
-* of every pull-up and reference here (five 10 uA units of W=5, L=1).
-* In power-down VCAS is at VSS, so PG rises to VDD and every current
-* here stops.
+* of every pull-up and reference here (five 10 uA units of W=5, L=1,
+* so W=3.3 gives a line its 6.6 uA).
+* In power-down VCAS is at VSS and the weak pfet holds PG at VDD, so
+* every current here stops; without it PG would settle only a
+* subthreshold drop below VDD and every pull-up would leak.
 XRN   PG    VCAS  RNS   VSS   sky130_fd_pr__nfet_01v8  W=2.7  L=0.15  nf=1
 +     ad=0.78 as=0.78 pd=6.98 ps=6.98
 XRNR  RNS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
-XRP   PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m=5
+XRP   PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m=5  mult=5
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPD   PG    VSS   VDD   VDD   sky130_fd_pr__pfet_01v8  W=0.42 L=20    nf=1
++     ad=0.12 as=0.12 pd=1.42 ps=1.42
 CWPG  PG    VSS   20f
 
 * ---- common source of the line diodes --------------------------------
-* The line currents of the PGA return through one resistor, so SRC and
-* with it the transconductor drains sit near 0.25 V at tt. The capacitor
-* holds SRC while a handover moves charge between the lines.
-XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=5.2
+* The line currents of the PGA return through one resistor. SRC sits
+* near 0.35 V at tt, so the transconductor drains sit near 0.30 V and
+* their current follows the line level less than it would nearer the
+* knee. The capacitor holds SRC while a handover moves charge between
+* the lines.
+XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=10.5
 XCS   SRC   VSS         sky130_fd_pr__cap_mim_m3_1  W=70  L=70
 
 * ---- steering gate level ---------------------------------------------
 * VO sits one weak pfet drop below the steering pair's common source,
 * taken from a one-slot copy of an on side, so the side turned off
 * stays off by a margin that follows the pfet threshold over corners.
-XVR   XR    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m=2
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVR   XR    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=3.3  L=1     nf=1  m=2  mult=2
++     ad=0.96 as=0.96 pd=7.18 ps=7.18
 XVS   NR    VSS   XR    VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVN   NR    NR    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 8 uA in W=320, deep in weak inversion; with the 57 kohm load and
-* the diode's gm, VO has a time constant of about 5 ns by hand, at
-* wake-up and after a release. The replica's pull-up is doubled so that
-* XVS still carries about one line current.
+* 6 uA from VKB in W=320, deep in weak inversion, so VO has a time
+* constant of about 5 ns against XCVO at wake-up and after a release.
+* The replica's pull-up is doubled so that XVS still carries about one
+* line current.
 XVP   VO    VO    XR    VDD   sky130_fd_pr__pfet_01v8  W=320  L=0.15  nf=32
 +     ad=46.4 as=49.3 pd=329.3 ps=350.0
-XRVO  VO    VSS   VSS   sky130_fd_pr__res_high_po  W=0.35  L=62
+XSVO  VO    VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=2.5  L=4     nf=1
++     ad=0.73 as=0.73 pd=5.58 ps=5.58
 XCVO  VO    VSS         sky130_fd_pr__cap_mim_m3_1  W=20  L=20
 
 * ---- keeper bias -----------------------------------------------------
@@ -199,19 +206,23 @@ XKBD  VKB   VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=4.2  L=4     nf=1
 +     ad=1.22 as=1.22 pd=8.98 ps=8.98
 
 * ---- clamp level -----------------------------------------------------
-* VE is a line diode at 1/1500 of its on density (5 uA in 800 units),
-* where its cascodes carry about 0.07 % of a slot's current, so a held
-* line costs little gain. VCL is VE plus the clamp follower's VGS at its
-* own density (5 uA in 20 units, as XCL at the keeper's 1 uA). The
-* margin below conduction also sets how far an incoming line must rise
-* before its cascodes take current. 5 uA charges VCL and VE within the
-* wake-up.
+* VON is a line diode at its on density (two units), so it sits at the
+* on level of every line. VE lies 5 uA times XRM below it, and VCL is
+* VE plus a follower VGS at the clamp followers' own density, so an off
+* line rests at VE. The drop is a resistor against a mirrored current,
+* not a subthreshold VGS, so mismatch moves it by millivolts.
+XOP   VON   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=3.3  L=1     nf=1  m=3  mult=3
++     ad=0.96 as=0.96 pd=7.18 ps=7.18
+XOD   VON   VON   SRC   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.3   nf=1  m=2  mult=2
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRM   VON   VE    VSS   sky130_fd_pr__res_high_po  W=0.35  L=115
 XEP   VCL   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=2.5  L=1     nf=1
 +     ad=0.73 as=0.73 pd=5.58 ps=5.58
-XFR   VCL   VCL   VE    VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m=20
-+     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRE   VE    VE    SRC   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m=800
-+     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XFR   VCL   VCL   VE    VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.5   nf=1  m=4  mult=4
++     ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sinks what XFR and XRM bring, 10 uA from VKB
+XSK   VE    VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=4.2  L=4     nf=1
++     ad=1.22 as=1.22 pd=8.98 ps=8.98
 XCCL  VCL   VSS         sky130_fd_pr__cap_mim_m3_1  W=5  L=5
 
 * wiring estimate

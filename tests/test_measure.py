@@ -16,6 +16,7 @@ from lvmeasure import (
     crossing_time,
     mean_excursion,
     noise_figure_db,
+    offline_margin_v,
     p1db_in_dbm,
     phase_settle_time,
     phase_spread_deg,
@@ -623,7 +624,37 @@ STATES_COLUMNS = ["state", "s21_re", "s21_im", "vs_re", "vs_im",
                   "vin_re", "vin_im", "iin_re", "iin_im"]
 
 
-def states_case(directory, s21, impedance, seed, current_scale=1.0):
+LINE_NAMES = [f"{channel}{line}{bit}" for channel in "iq"
+              for line in "pnd" for bit in (3, 2, 1, 0)]
+
+
+def line_levels(on=1.2, off=0.85, raised=None):
+    # The line that each state's code turns on sits at the on level and
+    # every other line at the off level; raised moves single lines, as
+    # {(state, name): volts}.
+    levels = {name: np.full(16, off) for name in LINE_NAMES}
+    for state in range(16):
+        angle = math.radians(22.5 * state)
+        codes = {"i": round(15 * math.cos(angle)),
+                 "q": round(15 * math.sin(angle))}
+        for channel, code in codes.items():
+            for bit in range(4):
+                line = "d" if not (abs(code) >> bit) & 1 else (
+                    "n" if code < 0 else "p")
+                levels[f"{channel}{line}{bit}"][state] = on
+    for (state, name), volts in (raised or {}).items():
+        levels[name][state] = volts
+    return levels
+
+
+def write_lines(directory, levels, seed):
+    order = np.random.default_rng(seed).permutation(16)
+    write_table(directory / "lines.txt", ["state"] + LINE_NAMES,
+                [K[order]] + [levels[name][order] for name in LINE_NAMES])
+
+
+def states_case(directory, s21, impedance, seed, current_scale=1.0,
+                levels=None):
     # 1 V differential EMF behind 100 ohm into each state's impedance
     source = np.full(16, 1.0 + 0.0j)
     current = source / (impedance + 100.0)
@@ -635,6 +666,7 @@ def states_case(directory, s21, impedance, seed, current_scale=1.0):
         columns += [phasor.real, phasor.imag]
     write_table(directory / "states.txt", STATES_COLUMNS,
                 [column[order] for column in columns])
+    write_lines(directory, levels or line_levels(), seed + 100)
 
 
 def test_states_bench(tmp_path):
@@ -650,6 +682,81 @@ def test_states_bench(tmp_path):
     assert figures["mean_gain_db"] == pytest.approx(gain.mean(), abs=1e-5)
     assert figures["mean_step_deg"] == pytest.approx(22.5, abs=1e-5)
     assert figures["rms_phase_error_deg"] < 0.6
+
+
+def test_states_bench_offline_margin(tmp_path):
+    # state 2 is (11, 11), so its I line P2 is off; raising it to 0.95 V
+    # leaves 250 mV below the 1.2 V on level
+    levels = line_levels(raised={(2, "ip2"): 0.95})
+    states_case(tmp_path, code_phasors() / 15.0, np.full(16, 100.0 + 0.0j),
+                seed=35, levels=levels)
+    code, figures = run_cli("states", tmp_path)
+    assert code == 0
+    assert figures["offline_margin_mv"] == pytest.approx(250.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("raised, expected", [
+    ({(2, "ip2"): 0.95, (9, "qn0"): 1.0}, 200.0),
+    ({(2, "ip2"): 1.0, (9, "qn0"): 0.95}, 200.0),
+    ({(0, "ip3"): 1.1}, 250.0),
+])
+def test_offline_margin_takes_the_worst_line(raised, expected):
+    # state 9 is (-14, -6): Q is -6, so its N0 line is off. State 0 is
+    # (15, 0), so lowering its on line I P3 narrows the gap too.
+    levels = line_levels(raised=raised)
+    margin = offline_margin_v(K, levels)
+    assert 1e3 * margin == pytest.approx(expected, abs=1e-6)
+
+
+def test_offline_margin_from_the_four_states_that_cover_every_line():
+    # states 0, 4, 8 and 12 put each channel at +15, 0, -15 and 0, and
+    # state 8 has every Q line but D off
+    levels = line_levels(raised={(8, "qp1"): 0.9})
+    rows = np.array([0, 4, 8, 12])
+    margin = offline_margin_v(rows, {name: values[rows]
+                                     for name, values in levels.items()})
+    assert 1e3 * margin == pytest.approx(300.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rows", [[0, 4, 12], [2, 10], [0, 0, 4, 8, 12]])
+def test_offline_margin_needs_every_line_off_once(rows):
+    # without state 8 no I line N is ever on, states 2 and 10 leave every
+    # line of bit 2 but D on nowhere, and a state twice is a garbled table
+    levels = line_levels()
+    rows = np.array(rows)
+    with pytest.raises(MeasurementError):
+        offline_margin_v(rows, {name: values[rows]
+                                for name, values in levels.items()})
+
+
+def test_offline_margin_goes_negative_for_an_exchanged_line():
+    # a sign swap leaves the N line up where P should be: state 1 is
+    # (14, 6), so its I lines P3, P2 and P1 are on and N3 is off
+    levels = line_levels(raised={(1, "ip3"): 0.85, (1, "in3"): 1.2})
+    assert offline_margin_v(K, levels) == pytest.approx(-0.35)
+
+
+def test_states_bench_fails_without_line_levels(tmp_path):
+    states_case(tmp_path, code_phasors() / 15.0, np.full(16, 100.0 + 0.0j),
+                seed=36)
+    (tmp_path / "lines.txt").unlink()
+    code, figures = run_cli("states", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_states_bench_fails_on_a_garbled_line_level(tmp_path):
+    states_case(tmp_path, code_phasors() / 15.0, np.full(16, 100.0 + 0.0j),
+                seed=37)
+    path = tmp_path / "lines.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    fields[13] = "nan"
+    lines[5] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run_cli("states", tmp_path)
+    assert code != 0
+    assert figures == {}
 
 
 def test_states_bench_reflection(tmp_path):
