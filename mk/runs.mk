@@ -6,6 +6,8 @@ RUNS_JOBS         ?= 6
 CROSSING_CORNERS  := slow_hot,fast_cold_low,fast_hot_low,slow_low_rc,fast_high_rc
 CROSSING_BENCHES  := states quadrature power noise compression wakeup powerdown
 MISMATCH_SAMPLES  := 30
+MISMATCH_CROSSING := fast_cold_low
+MISMATCH_CROSSING_SAMPLES := 100
 TECHNIQUE_COPY    := build/technique/copy
 TECHNIQUE_PATCH   := benches/variants/dummies_off.patch
 
@@ -32,12 +34,18 @@ crossings: build gds
 # Mismatch
 # ======================================================================
 
+# The sign-off corners take 30 samples each, and ff at -40 C and 1.62 V,
+# where the transconductor drains sit lowest, takes 100.
 mismatch: build gds
 	@status=0; \
 	signoff sim $(CONFIG) states --corner tt,slow,fast \
 	    --samples $(MISMATCH_SAMPLES) -j $(RUNS_JOBS) \
 	    --out build/mismatch || status=1; \
+	signoff sim benches/crossings.toml states --corner $(MISMATCH_CROSSING) \
+	    --samples $(MISMATCH_CROSSING_SAMPLES) -j $(RUNS_JOBS) \
+	    --out build/mismatch_crossing || status=1; \
 	$(PYTHON) -m lvmeasure mismatch build/mismatch/spec || status=1; \
+	$(PYTHON) -m lvmeasure mismatch build/mismatch_crossing/spec || status=1; \
 	exit $$status
 
 # ======================================================================

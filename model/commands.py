@@ -32,6 +32,7 @@ from .simulate import Sweep
 from .spread import (
     UNIT_TABLE,
     fit_mismatch,
+    smallest_group_spread,
     monte_carlo,
     read_unit_samples,
     read_unit_table,
@@ -171,6 +172,7 @@ def unit(directory):
 def spread(setting, unit_folder):
     tables = read_unit_samples(unit_folder)
     mismatch = fit_mismatch(tables)
+    smallest = smallest_group_spread(tables)
     blocks = run_blocks(setting, BENCH_SWEEP)
     index = BENCH_SWEEP.index(CENTRE_HZ)
     phase, gain, phase_spread, gain_spread = monte_carlo(
@@ -187,6 +189,8 @@ def spread(setting, unit_folder):
         "slot_sigma_phase_deg":      math.degrees(mismatch.sigma_slot.imag),
         "slot_shared_gain_pct":      100.0 * mismatch.shared.real,
         "slot_shared_phase_deg":     math.degrees(mismatch.shared.imag),
+        "smallest_group_sigma_gain_pct":  100.0 * smallest.real,
+        "smallest_group_sigma_phase_deg": math.degrees(smallest.imag),
         "model_samples":             SPREAD_SAMPLES,
     }
     for name, values in (("phase_deg", phase_spread), ("gain_db", gain_spread)):

@@ -117,6 +117,19 @@ def fit_mismatch(tables):
     return Mismatch(line, slot, shared, count)
 
 
+def smallest_group_spread(tables):
+    """Relative spread (one sigma) of the one-slot group's transconductance
+    over the samples, in gain and in phase, both signs pooled."""
+    terms = [group_terms(table) for table in tables]
+    deviations = []
+    for line in ("p", "n"):
+        values = np.array([sample[WEIGHTS[0], line] for sample in terms])
+        deviations.append(values / values.mean() - 1.0)
+    deviations = np.concatenate(deviations)
+    return complex(np.std(deviations.real, ddof=1),
+                   np.std(deviations.imag, ddof=1))
+
+
 # ---- Monte Carlo -----------------------------------------------------
 
 def _draw(rng, sigma, size=None):

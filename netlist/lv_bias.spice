@@ -46,8 +46,8 @@ XRT   RTD   VG    VSS   VSS   sky130_fd_pr__nfet_01v8  W=3.2  L=0.15  nf=1
 * ---- VCAS, cascode replica -------------------------------------------
 * The control blocks copy its 50 uA as their current reference, through
 * a device and source resistor of the same size.
-XCR   VCAS  VCAS  CRS   VSS   sky130_fd_pr__nfet_01v8  W=2.7  L=0.15  nf=1
-+     ad=0.78 as=0.78 pd=6.98 ps=6.98
+XCR   VCAS  VCAS  CRS   VSS   sky130_fd_pr__nfet_01v8  W=10.8 L=0.6   nf=1
++     ad=3.13 as=3.13 pd=22.18 ps=22.18
 XRCR  CRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
 * decoupling of a reference that draws no charge at a code change
 XCRES VCAS  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30

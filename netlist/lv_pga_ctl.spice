@@ -20,8 +20,8 @@
 * where a minimum device would spread by 44 mV.
 .subckt lv_pga_ctl_line LINE SRC PG VCL VDD VSS slots=1
 * L=1 for the match with the sink
-XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=3.3  L=1     nf=1  m={slots} mult={slots}
-+     ad=0.96 as=0.96 pd=7.18 ps=7.18
+XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=6.6  L=2     nf=1  m={slots} mult={slots}
++     ad=1.91 as=1.91 pd=13.78 ps=13.78
 XRD   LINE  LINE  SRC   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.3   nf=1  m={slots} mult={slots}
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamp follower, at the density of its replica XFR
@@ -37,8 +37,8 @@ XCL   VDD   VCL   LINE  VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.5   nf=1  m={s
 * its current; the 3 % is the gap a handover leaves between the lines.
 .subckt lv_pga_ctl_steer A B GA GB PG VDD VSS slots=1
 * same unit as the pull-up
-XREF  X     PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=3.3  L=1     nf=1  m={slots} mult={slots}
-+     ad=0.96 as=0.96 pd=7.18 ps=7.18
+XREF  X     PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=6.6  L=2     nf=1  m={slots} mult={slots}
++     ad=1.91 as=1.91 pd=13.78 ps=13.78
 * switches, short for speed; they steer fully, so their match is free
 XSA   NA    GA    X     VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,21 +72,24 @@ XCG   GATE  VSS         sky130_fd_pr__cap_mim_m3_1  W=2  L=2  m={slots} mult={sl
 .ends lv_pga_ctl_drive
 
 * ---- gates at VDD -----------------------------------------------------
+* L=0.35 because at L=0.15 the off devices of the 41 gates of a control
+* block leaked 1.46 uA in power-down at ff, 85 C and 1.98 V, and 1.5 nA
+* at L=0.35; nothing here needs the speed.
 .subckt lv_pga_ctl_nand A B Y VDD VSS
-XMPA  Y     A     VDD   VDD   sky130_fd_pr__pfet_01v8  W=1    L=0.15  nf=1
+XMPA  Y     A     VDD   VDD   sky130_fd_pr__pfet_01v8  W=1    L=0.35  nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB  Y     B     VDD   VDD   sky130_fd_pr__pfet_01v8  W=1    L=0.15  nf=1
+XMPB  Y     B     VDD   VDD   sky130_fd_pr__pfet_01v8  W=1    L=0.35  nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNA  Y     A     MID   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.15  nf=1
+XMNA  Y     A     MID   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.35  nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNB  MID   B     VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.15  nf=1
+XMNB  MID   B     VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.35  nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lv_pga_ctl_nand
 
 .subckt lv_pga_ctl_inv A Y VDD VSS
-XMP   Y     A     VDD   VDD   sky130_fd_pr__pfet_01v8  W=1    L=0.15  nf=1
+XMP   Y     A     VDD   VDD   sky130_fd_pr__pfet_01v8  W=1    L=0.35  nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN   Y     A     VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1
+XMN   Y     A     VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.35  nf=1
 +     ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends lv_pga_ctl_inv
 
@@ -160,11 +163,11 @@ XB3   M3 S SB P3 N3 D3 SRC VO PG VCL VKB VDD VSS  lv_pga_ctl_bit  slots=8
 * In power-down VCAS is at VSS and the weak pfet holds PG at VDD, so
 * every current here stops; without it PG would settle only a
 * subthreshold drop below VDD and every pull-up would leak.
-XRN   PG    VCAS  RNS   VSS   sky130_fd_pr__nfet_01v8  W=2.7  L=0.15  nf=1
-+     ad=0.78 as=0.78 pd=6.98 ps=6.98
+XRN   PG    VCAS  RNS   VSS   sky130_fd_pr__nfet_01v8  W=10.8 L=0.6   nf=1
++     ad=3.13 as=3.13 pd=22.18 ps=22.18
 XRNR  RNS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
-XRP   PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1  m=5  mult=5
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRP   PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=10   L=2     nf=1  m=5  mult=5
++     ad=2.90 as=2.90 pd=20.58 ps=20.58
 XPD   PG    VSS   VDD   VDD   sky130_fd_pr__pfet_01v8  W=0.42 L=20    nf=1
 +     ad=0.12 as=0.12 pd=1.42 ps=1.42
 CWPG  PG    VSS   20f
@@ -182,8 +185,8 @@ XCS   SRC   VSS         sky130_fd_pr__cap_mim_m3_1  W=70  L=70
 * VO sits one weak pfet drop below the steering pair's common source,
 * taken from a one-slot copy of an on side, so the side turned off
 * stays off by a margin that follows the pfet threshold over corners.
-XVR   XR    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=3.3  L=1     nf=1  m=2  mult=2
-+     ad=0.96 as=0.96 pd=7.18 ps=7.18
+XVR   XR    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=6.6  L=2     nf=1  m=2  mult=2
++     ad=1.91 as=1.91 pd=13.78 ps=13.78
 XVS   NR    VSS   XR    VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVN   NR    NR    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1
@@ -200,8 +203,8 @@ XCVO  VO    VSS         sky130_fd_pr__cap_mim_m3_1  W=20  L=20
 
 * ---- keeper bias -----------------------------------------------------
 * one 10 uA unit into a diode of ten times the keeper's W/L
-XKBP  VKB   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=1     nf=1
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
+XKBP  VKB   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=10   L=2     nf=1
++     ad=2.90 as=2.90 pd=20.58 ps=20.58
 XKBD  VKB   VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=4.2  L=4     nf=1
 +     ad=1.22 as=1.22 pd=8.98 ps=8.98
 
@@ -211,18 +214,18 @@ XKBD  VKB   VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=4.2  L=4     nf=1
 * VE plus a follower VGS at the clamp followers' own density, so an off
 * line rests at VE. The drop is a resistor against a mirrored current,
 * not a subthreshold VGS, so mismatch moves it by millivolts.
-XOP   VON   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=3.3  L=1     nf=1  m=3  mult=3
-+     ad=0.96 as=0.96 pd=7.18 ps=7.18
+XOP   VON   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=6.6  L=2     nf=1  m=3  mult=3
++     ad=1.91 as=1.91 pd=13.78 ps=13.78
 XOD   VON   VON   SRC   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.3   nf=1  m=2  mult=2
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRM   VON   VE    VSS   sky130_fd_pr__res_high_po  W=0.35  L=115
-XEP   VCL   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=2.5  L=1     nf=1
-+     ad=0.73 as=0.73 pd=5.58 ps=5.58
-XFR   VCL   VCL   VE    VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.5   nf=1  m=4  mult=4
+XRM   VON   VE    VSS   sky130_fd_pr__res_high_po  W=0.35  L=135
+XEP   VCL   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=1    L=2     nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFR   VCL   VCL   VE    VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.5   nf=1
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sinks what XFR and XRM bring, 10 uA from VKB
-XSK   VE    VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=4.2  L=4     nf=1
-+     ad=1.22 as=1.22 pd=8.98 ps=8.98
+* sinks what XFR and XRM bring, 6 uA from VKB
+XSK   VE    VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=2.5  L=4     nf=1
++     ad=0.73 as=0.73 pd=5.58 ps=5.58
 XCCL  VCL   VSS         sky130_fd_pr__cap_mim_m3_1  W=5  L=5
 
 * wiring estimate

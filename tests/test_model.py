@@ -31,7 +31,8 @@ from model.blocks import qsg_branches, superposition_error_pct
 from model.netlist import gate_net, read_subcircuits, spice_number, wire_capacitors
 from model.noise import device_densities, noise_figure, sort_pga_block
 from model.simulate import Setting, fill_template, read_sweep_table, run_deck
-from model.spread import fit_mismatch, read_unit_table, unit_figures
+from model.spread import (fit_mismatch, read_unit_table,
+                          smallest_group_spread, unit_figures)
 
 ROOT    = Path(__file__).resolve().parents[1]
 FREQ    = np.array([2.3e9, 2.45e9, 2.6e9])
@@ -433,6 +434,17 @@ def test_fit_mismatch_recovers_line_and_slot_errors():
     assert mismatch.sigma_slot.real == pytest.approx(0.03, rel=0.15)
     assert mismatch.shared.real == pytest.approx(0.02, rel=0.2)
     assert mismatch.sigma_line.imag < 0.005
+
+
+def test_smallest_group_spread_adds_line_and_slot_errors():
+    # one slot: its line's 4 % and its own 3 % add in quadrature to 5 %
+    tables = synthetic_unit_tables(4000, line=0.04, slot=0.03, shared=0.02)
+    spread = smallest_group_spread(tables)
+    assert spread.real == pytest.approx(0.05, rel=0.05)
+    assert spread.imag < 0.005
+    tables = synthetic_unit_tables(4000, line=0.08, slot=0.03, shared=0.02)
+    assert smallest_group_spread(tables).real == pytest.approx(
+        math.hypot(0.08, 0.03), rel=0.05)
 
 
 def test_unit_table_needs_every_code(tmp_path):
