@@ -4,13 +4,49 @@ lowland-vector function: whole macro with the sequencer, 16 phase words
 .include sequencer.inc
 
 * KLU factors the macro's matrix in a third of Sparse's time, with the
-* same solution, which sets the run time of this transient.
-.options klu
+* same solution, which sets the run time of this transient. Bypass skips
+* the devices that hold still between bursts, among them the drawn cell's
+* dummies with every terminal on VSS.
+.options klu bypass=1
 
-* ---- RF source, on after READY ----------------------------------------
-* -20 dBm available from 100 ohm differential, from 725 ns
-VSP    sp     0      sin(0  44.7m 2.45g 725n)
-VSN    sn     0      sin(0 -44.7m 2.45g 725n)
+* ---- schedule ---------------------------------------------------------
+* Word k is taken on the rising clock edge at edge0 + k hold and judged
+* over whole carrier periods from settle after that edge, with the RF
+* on from rf_lead before. Word 0 has been in place since the code
+* release, four cycles before READY, and each later word is held for as
+* many whole cycles as its settling and window need.
+.param freq      = 2.45g
+.param amplitude = 89.4m
+.param clock     = 20n
+.param settle    = 60n
+.param ramp      = 500p
+.param rf_lead   = 1.75n
+.param fall      = 250p
+.param periods   = 2
+.param window    = {periods / freq}
+.param release   = 625n
+.param ready     = 705n
+.param hold      = {clock * ceil((settle + window + fall) / clock)}
+.param edge1     = {max(ready + 2 * clock, release + hold)}
+.param edge0     = {edge1 - hold}
+.param t_end     = {edge0 + 15 * hold + settle + window + 10p}
+.csparam settle    = {settle}
+.csparam window    = {window}
+.csparam hold      = {hold}
+.csparam edge0     = {edge0}
+.csparam t_end     = {t_end}
+.csparam amplitude = {amplitude}
+
+* ---- RF source, in bursts after READY ---------------------------------
+* -20 dBm available from 100 ohm differential. The envelope is a raised
+* cosine of the gate ramps, so that a burst starts with no step in the
+* carrier or its slope.
+VGATE  gate   0      pulse(0 1 {edge0 + settle - rf_lead} {ramp} {fall}
++                          {rf_lead - ramp + window} {hold})
+BRF    rf     0      V = {amplitude} * 0.5 * (1 - cos(pi * v(gate)))
++                        * sin(2 * pi * {freq} * time)
+ESP    sp     0      rf     0      0.5
+ESN    sn     0      rf     0     -0.5
 RSP    sp     inp    50
 RSN    sn     inn    50
 RLP    outp   0      50
@@ -32,20 +68,16 @@ VW1    w1     0      0
 VW0    w0     0      0
 
 * ---- PHASE words ------------------------------------------------------
-* Word k is set on the falling clock edge at 735 + 20 k ns and taken on
-* the next rising edge.
-VP3    p3     0      pwl(0 0 895n 0 895.1n {vdd})
-VP2    p2     0      pwl(0 0 815n 0 815.1n {vdd} 895n {vdd} 895.1n 0 975n 0
-+      975.1n {vdd})
-VP1    p1     0      pwl(0 0 775n 0 775.1n {vdd} 815n {vdd} 815.1n 0 855n 0
-+      855.1n {vdd} 895n {vdd} 895.1n 0 935n 0 935.1n {vdd}
-+      975n {vdd} 975.1n 0 1015n 0 1015.1n {vdd})
-VP0    p0     0      pwl(0 0 755n 0 755.1n {vdd} 775n {vdd} 775.1n 0 795n 0
-+      795.1n {vdd} 815n {vdd} 815.1n 0 835n 0 835.1n {vdd}
-+      855n {vdd} 855.1n 0 875n 0 875.1n {vdd} 895n {vdd} 895.1n 0
-+      915n 0 915.1n {vdd} 935n {vdd} 935.1n 0 955n 0 955.1n {vdd}
-+      975n {vdd} 975.1n 0 995n 0 995.1n {vdd} 1015n {vdd} 1015.1n 0
-+      1035n 0 1035.1n {vdd})
+* Word k is set on the falling clock edge before the edge that takes it,
+* so bit b toggles every 2^b words.
+VP3    p3     0      pulse(0 {vdd} {edge0 - clock / 2 + 8 * hold} 100p 100p
++                          {8 * hold - 100p} {16 * hold})
+VP2    p2     0      pulse(0 {vdd} {edge0 - clock / 2 + 4 * hold} 100p 100p
++                          {4 * hold - 100p} {8 * hold})
+VP1    p1     0      pulse(0 {vdd} {edge0 - clock / 2 + 2 * hold} 100p 100p
++                          {2 * hold - 100p} {4 * hold})
+VP0    p0     0      pulse(0 {vdd} {edge0 - clock / 2 + hold} 100p 100p
++                          {hold - 100p} {2 * hold})
 
 * ---- sequencer and macro ----------------------------------------------
 XSEQ   clk en rst_n w5 w4 w3 w2 w1 w0 p3 p2 p1 p0
@@ -59,25 +91,27 @@ set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save sp sn outp outn ready
+save sp sn outp outn ready vdd
 
-tran 1n 1065n
+* The step may grow to 10 ns between bursts, where the timestep control
+* has only the clock edges and the code changes to follow.
+tran 1n $&t_end 0 10n
 let vsrc = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
-wrdata function.txt vsrc vout
+let ready = v(ready)
+wrdata function.txt vsrc vout ready
 
-* each word is judged from 8 to 18 ns after the edge that takes it, and
-* only if READY rose before the first RF window
-meas tran t_ready when v(ready)=0.9 rise=1
-if t_ready > 0 & t_ready < 725n
-  echo "state t_start t_stop" > function_windows.txt
-  let k = 0
-  while k < 16
-    let t0 = (753 + 20 * k) * 1n
-    let t1 = (763 + 20 * k) * 1n
-    echo "$&k $&t0 $&t1" >> function_windows.txt
-    let k = k + 1
-  end
-end
+let high = v(vdd)[0]
+echo "vdd" > function_params.txt
+echo "$&high" >> function_params.txt
+
+* windows, written by wrdata for their full precision
+setplot new
+let state = vector(16)
+let t_start = edge0 + state * hold + settle
+let t_stop = t_start + window
+let vsrc_amplitude = amplitude + 0 * state
+setscale state
+wrdata function_windows.txt t_start t_stop vsrc_amplitude
 .endc
 .end

@@ -24,7 +24,7 @@ from .figures import (
     worst_wakeup,
 )
 from .table import MeasurementError, read_table
-from .waveform import tone_phasor
+from .waveform import crossing_time, tone_phasor
 
 FREQUENCY_HZ      = 2.45e9
 SOURCE_OHM        = 100.0
@@ -214,13 +214,54 @@ def measure_wakeup(directory):
 
 # ---- function --------------------------------------------------------
 
+def _ready_edge(wave, vdd):
+    try:
+        return crossing_time(wave["time"], wave["ready"], vdd / 2.0,
+                             rising=True)
+    except MeasurementError:
+        raise MeasurementError("READY never rises") from None
+
+
+def _check_windows(windows, order, path):
+    # time order, so that two states never share one stretch of record
+    starts = windows["t_start"][order]
+    stops = windows["t_stop"][order]
+    by_time = np.argsort(starts, kind="stable")
+    for first, second in zip(by_time[:-1], by_time[1:]):
+        if starts[second] < stops[first]:
+            raise MeasurementError(
+                f"{path}: windows of states {first} and {second} overlap"
+            )
+
+
+def _check_ready(wave, vdd, ready_edge, t_start, t_stop):
+    if t_start < ready_edge:
+        raise MeasurementError(
+            f"window starts at {t_start:.6g} s, before READY rises at "
+            f"{ready_edge:.6g} s"
+        )
+
+    # high over the whole window, not only at its start
+    inside = (wave["time"] >= t_start) & (wave["time"] <= t_stop)
+    if np.any(wave["ready"][inside] < vdd / 2.0):
+        raise MeasurementError("READY is low inside the window")
+
+
 def measure_function(directory):
     directory = Path(directory)
-    wave = read_table(directory / "function.txt", ("time", "vsrc", "vout"),
-                      scale_is_time=True)
+    params_path = directory / "function_params.txt"
+    params = read_table(params_path, ("vdd",))
+    if params["vdd"].size != 1:
+        raise MeasurementError(f"{params_path}: expected exactly one row")
+    vdd = float(params["vdd"][0])
+    wave = read_table(directory / "function.txt",
+                      ("time", "vsrc", "vout", "ready"), scale_is_time=True)
     windows_path = directory / "function_windows.txt"
-    windows = read_table(windows_path, ("state", "t_start", "t_stop"))
+    windows = read_table(windows_path,
+                         ("state", "t_start", "t_stop", "vsrc_amplitude"))
     order = _state_order(windows["state"], windows_path)
+    _check_windows(windows, order, windows_path)
+    ready_edge = _ready_edge(wave, vdd)
 
     figures = {}
     errors = []
@@ -228,13 +269,26 @@ def measure_function(directory):
     for k, row in enumerate(order):
         t_start = windows["t_start"][row]
         t_stop = windows["t_stop"][row]
+        amplitude = windows["vsrc_amplitude"][row]
         try:
+            _check_ready(wave, vdd, ready_edge, t_start, t_stop)
+            if not amplitude > 0.0:
+                raise MeasurementError(
+                    f"set amplitude {amplitude:g} V is not positive"
+                )
             source = tone_phasor(wave["time"], wave["vsrc"], FREQUENCY_HZ,
                                  t_start, t_stop)
             output = tone_phasor(wave["time"], wave["vout"], FREQUENCY_HZ,
                                  t_start, t_stop)
-            if source == 0.0 or output == 0.0:
-                raise MeasurementError("no tone")
+
+            # A window on a ramp or between bursts fails here.
+            if abs(abs(source) - amplitude) > AMPLITUDE_MATCH * amplitude:
+                raise MeasurementError(
+                    f"source amplitude {abs(source):.5g} V differs from "
+                    f"the set {amplitude:.5g} V"
+                )
+            if output == 0.0:
+                raise MeasurementError("no output tone")
         except MeasurementError as error:
             errors.append(f"state {k}: {error}")
             continue

@@ -740,31 +740,6 @@ def test_quadrature_bench_needs_both_channels(tmp_path, channels):
     assert figures == {}
 
 
-def function_case(directory, s21, seed):
-    window = 3e-9
-    t = time_grid(16 * window, seed=seed)
-    index = np.minimum((t / window).astype(int), 15)
-    delay = 0.41e-9
-    start = np.random.default_rng(seed).uniform(-math.pi, math.pi, 16)
-    vsrc = 0.05 * np.cos(OMEGA * t + start[index])
-    vout = np.abs(s21[index]) * 0.05 * np.cos(
-        OMEGA * (t - delay) + start[index] + np.angle(s21[index]))
-    write_table(directory / "function.txt", ["time", "vsrc", "vout"],
-                [t, vsrc, vout])
-    starts = K * window + 0.5e-9
-    write_table(directory / "function_windows.txt",
-                ["state", "t_start", "t_stop"], [K, starts, starts + 2.2e-9])
-
-
-@pytest.mark.parametrize("flip_q, expected", [(False, 16), (True, 2)])
-def test_function_bench(tmp_path, flip_q, expected):
-    function_case(tmp_path, code_phasors(flip_q), seed=41)
-    code, figures = run_cli("function", tmp_path)
-    assert code == 0
-    assert figures["states_ok"] == expected
-    assert (figures["rms_phase_error_deg"] < 0.6) == (not flip_q)
-
-
 # ---- command line failures -------------------------------------------
 
 def test_cli_fails_on_missing_input(tmp_path):
@@ -783,14 +758,156 @@ def test_cli_fails_on_a_missing_column(tmp_path):
     assert figures == {}
 
 
-def test_cli_fails_on_a_bad_window(tmp_path):
-    function_case(tmp_path, code_phasors(), seed=42)
+# ---- function bench --------------------------------------------------
+
+BURST        = 6e-9
+FIRST_BURST  = 4e-9
+RAMP         = 1e-9
+FLAT         = 3.5e-9
+FALL         = 0.5e-9
+WINDOW_AFTER = 2e-9
+DELAY        = 0.41e-9
+AMPLITUDE    = 0.0894
+VDD          = 1.8
+
+
+def envelope(t):
+    # raised-cosine bursts, one a state, as the deck gates its RF
+    x = np.mod(t - FIRST_BURST, BURST)
+    gate = np.where(x < RAMP, x / RAMP,
+                    np.where(x < RAMP + FLAT, 1.0,
+                             np.clip(1.0 - (x - RAMP - FLAT) / FALL,
+                                     0.0, 1.0)))
+    gate = np.where((t >= FIRST_BURST) & (t < FIRST_BURST + 16 * BURST),
+                    gate, 0.0)
+    return 0.5 * (1.0 - np.cos(np.pi * gate))
+
+
+def function_starts():
+    return FIRST_BURST + K * BURST + WINDOW_AFTER
+
+
+def function_case(directory, s21, seed, ready_at=2e-9, amplitude=AMPLITUDE,
+                  starts=None):
+    t = time_grid(FIRST_BURST + 16 * BURST + 1e-9, seed=seed)
+    state = np.clip(((t - FIRST_BURST) / BURST).astype(int), 0, 15)
+    vsrc = AMPLITUDE * envelope(t) * np.sin(OMEGA * t)
+
+    # each state's gain and phase, a common delay on the envelope too
+    late = t - DELAY
+    vout = (np.abs(s21[state]) * AMPLITUDE * envelope(late)
+            * np.sin(OMEGA * late + np.angle(s21[state])))
+    ready = edge(t, ready_at, VDD, rise=0.1e-9)
+    write_table(directory / "function.txt", ["time", "vsrc", "vout", "ready"],
+                [t, vsrc, vout, ready])
+
+    starts = function_starts() if starts is None else starts
+    write_table(directory / "function_windows.txt",
+                ["state", "t_start", "t_stop", "vsrc_amplitude"],
+                [K, starts, starts + 3.0 / FREQ, np.full(16, amplitude)])
+    write_table(directory / "function_params.txt", ["vdd"], [[VDD]])
+
+
+def expected_phase(s21):
+    return np.degrees(np.angle(s21 * np.exp(-1j * OMEGA * DELAY)))
+
+
+def test_function_bench_known_phases(tmp_path):
+    # a code-dependent error on top of the codes, unequal in sign
+    s21 = 0.44 * code_phasors() / 15.0 * np.exp(1j * np.radians(
+        -130.0 + 3.0 * np.sin(K)))
+    function_case(tmp_path, s21, seed=41)
+    code, figures = run_cli("function", tmp_path)
+    assert code == 0
+    phase = expected_phase(s21)
+    for k in (0, 3, 8, 13):
+        assert figures[f"phase_deg_{k}"] == pytest.approx(phase[k], abs=1e-3)
+    assert figures["states_ok"] == 16
+    errors = state_errors(phase, np.zeros(16))
+    assert figures["rms_phase_error_deg"] == pytest.approx(
+        errors["rms_phase_error_deg"], abs=1e-3)
+
+
+def test_function_bench_catches_a_flipped_q(tmp_path):
+    function_case(tmp_path, 0.44 * code_phasors(flip_q=True) / 15.0, seed=42)
+    code, figures = run_cli("function", tmp_path)
+    assert code == 0
+    assert figures["states_ok"] == 2
+    assert figures["rms_phase_error_deg"] > 100.0
+
+
+def test_function_bench_fails_on_a_missing_window(tmp_path):
+    function_case(tmp_path, code_phasors() / 15.0, seed=43)
     path = tmp_path / "function_windows.txt"
     lines = path.read_text().splitlines()
-    lines[6] = "5 1.6e-8 1.65e-8"
+    del lines[7]
     path.write_text("\n".join(lines) + "\n")
     code, figures = run_cli("function", tmp_path)
     assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("garble", ["off", "ramp", "overlap", "outside"])
+def test_function_bench_fails_on_a_bad_window(tmp_path, garble):
+    starts = function_starts()
+    if garble == "off":
+        starts[5] = FIRST_BURST + 5 * BURST + RAMP + FLAT + FALL + 0.05e-9
+    elif garble == "ramp":
+        starts[5] = FIRST_BURST + 5 * BURST + 0.1e-9
+    elif garble == "overlap":
+        starts[5] = starts[4] + 0.5e-9
+    else:
+        starts[5] = FIRST_BURST + 16 * BURST + 0.5e-9
+    function_case(tmp_path, code_phasors() / 15.0, seed=44, starts=starts)
+    code, figures = run_cli("function", tmp_path)
+    assert code != 0
     assert "states_ok" not in figures
-    assert "phase_deg_5" not in figures
-    assert "phase_deg_4" in figures
+    assert "rms_phase_error_deg" not in figures
+    if garble != "overlap":
+        assert "phase_deg_5" not in figures
+        assert "phase_deg_4" in figures
+
+
+@pytest.mark.parametrize("amplitude", [2.0 * AMPLITUDE, 0.5 * AMPLITUDE])
+def test_function_bench_catches_a_factor_of_2_in_the_source(tmp_path,
+                                                            amplitude):
+    function_case(tmp_path, code_phasors() / 15.0, seed=45,
+                  amplitude=amplitude)
+    code, figures = run_cli("function", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_function_bench_needs_ready_before_each_window(tmp_path):
+    # READY rises inside the burst of state 2, after its window has opened
+    ready_at = function_starts()[2] + 0.3e-9
+    function_case(tmp_path, code_phasors() / 15.0, seed=46,
+                  ready_at=ready_at)
+    code, figures = run_cli("function", tmp_path)
+    assert code != 0
+    assert "states_ok" not in figures
+    assert not any(f"phase_deg_{k}" in figures for k in range(3))
+    assert "phase_deg_3" in figures
+
+
+@pytest.mark.parametrize("ready", ["never", "drops"])
+def test_function_bench_fails_without_ready(tmp_path, ready):
+    function_case(tmp_path, code_phasors() / 15.0, seed=47)
+    path = tmp_path / "function.txt"
+    table = read_table(path, ("time", "vsrc", "vout", "ready"),
+                       scale_is_time=True)
+    level = np.zeros_like(table["time"])
+    if ready == "drops":
+        # low again through the window of state 9
+        level = table["ready"] * (np.abs(table["time"]
+                                         - function_starts()[9]) > 1e-9)
+    write_table(path, ["time", "vsrc", "vout", "ready"],
+                [table["time"], table["vsrc"], table["vout"], level])
+    code, figures = run_cli("function", tmp_path)
+    assert code != 0
+    assert "states_ok" not in figures
+    if ready == "drops":
+        assert "phase_deg_9" not in figures
+        assert "phase_deg_8" in figures
+    else:
+        assert figures == {}
