@@ -4,14 +4,14 @@
 
 PYTHON    ?= python3
 CONFIG    := signoff/lowland_vector.toml
-BENCHES   := states power compression noise wakeup powerdown switch function
+BENCHES   := states power compression noise wakeup powerdown switch
 
 # each bench runs at the corner of its row; CORNER=... overrides
 corner_wakeup    := slow
 corner_powerdown := fast
 bench_corner = $(or $(CORNER),$(corner_$(1)),tt)
 
-.PHONY: all build tables check signoff clean packages $(BENCHES)
+.PHONY: all build tables check signoff clean packages function $(BENCHES)
 
 all: build
 
@@ -43,9 +43,17 @@ tables:
 	$(PYTHON) gmid/sweep.py --out build/gmid
 
 # ---- benches, one corner each -----------------------------------------
-$(BENCHES): build
+define run_bench
 	signoff sim $(CONFIG) $@ --corner $(call bench_corner,$@) --samples 0
 	@cat build/signoff/lowland_vector.sim.$@/spec/$@/*/post.log 2>/dev/null || true
+endef
+
+$(BENCHES): build
+	$(run_bench)
+
+# The main job needs only the co-simulated sequencer and the drawn cell.
+function: packages cosim gds
+	$(run_bench)
 
 # ---- tests and sign-off -----------------------------------------------
 check: packages test-measure test-model cosim-smoke logic-check

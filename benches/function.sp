@@ -14,11 +14,13 @@ lowland-vector function: whole macro with the sequencer, 16 phase words
 * over whole carrier periods from settle after that edge, with the RF
 * on from rf_lead before. Word 0 has been in place since the code
 * release, four cycles before READY, and each later word is held for as
-* many whole cycles as its settling and window need.
+* many whole cycles as its settling and window need. settle is the
+* switch bench's slowest settling at tt, slow and fast (28 ns at slow,
+* 2026-12-21) with 10 ns to spare, which holds a word two cycles.
 .param freq      = 2.45g
 .param amplitude = 89.4m
 .param clock     = 20n
-.param settle    = 60n
+.param settle    = 38n
 .param ramp      = 500p
 .param rf_lead   = 1.75n
 .param fall      = 250p

@@ -7,7 +7,9 @@ of the plan against the specification added cases C1 to C3. The first
 landed circuit was then measured again at the corners and crossings
 (cases L1 to L5), and the plan of the drawn PGA was read against the
 landed netlists (cases D1 to D5). Building the model, the sequencer's
-testbench and its flow brought cases M1 to M4. The table below keeps each fault that
+testbench and its flow brought cases M1 to M4. A review of the landed
+macro brought cases P1 to P9, and a review of the plan beyond the
+specification cases V1 to V5. The table below keeps each fault that
 held, its severity, what was done about it, and the test or sign-off row
 that covers it now. A row marked pending names a part that is not built
 yet. Figures of cases R and C come from the sign-off run of 2026-12-20 on
@@ -270,3 +272,86 @@ in the datasheet.
      - None. WAIT is a strap that must be static while EN is high, as
        the datasheet states. READY still follows the settled tails.
      - sequencer testbench (WAIT changes only in OFF)
+   * - P1
+     - With EN low at fast the macro drew 4.51 uA against 1.57 uA before
+       the steered control, with no traced cause.
+     - medium
+     - The 41 logic gates of each control block leaked 1.47 uA a block
+       through their L = 0.15 um off devices. They are L = 0.35 um, and
+       a weak always-on pfet holds the control's mirror gate at VDD. The
+       macro draws 1.58 uA at fast.
+     - powerdown bench (row powerdown)
+   * - P2
+     - Every mismatch sample went through gmin stepping, and a states run
+       cost about 80 s of CPU.
+     - medium
+     - The bias bank's enable inverter started the operating point with
+       its clamps half on, and its VG replica was cascoded from the VCAS
+       branch. The replica is now self-contained and the clamps are
+       resistive pull-downs. Mismatch samples at tt and fast solve
+       directly; at slow some still step gmin.
+     - CPU time of the states runs in the README, the note on operating
+       points that needed gmin stepping
+   * - P3
+     - Mismatch, not the nominal design, set the phase error, and the LSB
+       group's unit transconductance spread by about 11 %.
+     - medium
+     - Line diodes four times the area, the transconductor drains about
+       50 mV higher, pull-ups and steering references four times the
+       area, and a larger current reference copy.
+     - rows phase_error_mismatch, phase_error_mismatch_corners,
+       gain_error_mismatch and gain_error_mismatch_corners, make
+       mismatch, make model-spread (smallest group's spread)
+   * - P4
+     - The control blocks cost 2.4 mW, 19.2 mW in all at tt.
+     - low
+     - A line takes 6.6 uA a slot instead of 9 uA, which the release and
+       the handover of a word change still hold within the 3 % band.
+       18.2 mW at tt.
+     - power bench (row power), wakeup and switch benches
+   * - P5
+     - A phase word changed while READY is high was judged by no row,
+       and the function bench judged each word 8 ns after its edge.
+     - medium
+     - A switch bench changes the word with the RF on and project rows
+       hold the settling and the tail excursion at every corner. The
+       function bench judges each word after its settling.
+     - switch bench (rows switch_settle, switch_tail,
+       switch_tail_handover_up and switch_tail_handover_down), function
+       bench
+   * - P7
+     - Copies made with m shared one mismatch draw, and the off lines sat
+       about 0.3 V below conduction on a subthreshold replica of minimum
+       devices, so one sample in thirty leaked a whole channel.
+     - high
+     - Every copy made with m carries mult. An off line rests a resistor
+       drop of about 0.4 V below a replica of the on level, and the
+       states bench prints the smallest gap between an on and an off
+       line.
+     - rows offline_margin, offline_margin_mismatch and
+       offline_margin_mismatch_corners, make mismatch with 100 samples
+       at ff, -40 C and 1.62 V
+   * - P8
+     - The README's two commands needed packages that only CI installed.
+     - medium
+     - requirements.txt lists the PyPI packages, and the Makefile
+       installs them as the first prerequisite of the build and of the
+       tests. .ci/run calls the same target.
+     - make function and make check in a fresh clone on a Python without
+       the packages (README)
+   * - P9
+     - make function took 17 min 25 s of one core in a fresh clone.
+     - medium
+     - The RF input is on only in a burst around each word's window, and
+       the target builds only the co-simulation library and the drawn
+       cell.
+     - run time of make function in the README
+   * - V2
+     - A switch from 0 to 180 or 45 to 225 degrees only scales the
+       output, so it cannot fail a settling row.
+     - high
+     - Settling is judged from 0 to 90 degrees and back, where every
+       line of both channels hands over. The tail excursion is judged
+       from 45 to 225 degrees and on both handovers.
+     - switch bench and its measurement tests (a remnant of the outgoing
+       channel that decays too slowly)

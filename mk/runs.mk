@@ -4,7 +4,7 @@
 
 RUNS_JOBS         ?= 6
 CROSSING_CORNERS  := slow_hot,fast_cold_low,fast_hot_low,slow_low_rc,fast_high_rc
-CROSSING_BENCHES  := states quadrature power noise compression wakeup powerdown
+CROSSING_BENCHES  := states quadrature power noise compression wakeup powerdown switch
 MISMATCH_SAMPLES  := 30
 MISMATCH_CROSSING := fast_cold_low
 MISMATCH_CROSSING_SAMPLES := 100

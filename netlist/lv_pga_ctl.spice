@@ -13,15 +13,15 @@
 * the mismatch of that many separate devices.
 
 * ---- gate line, one slot ---------------------------------------------
-* 6 uA a slot charges a slot's 30 fF of line by the clamp drop within
+* 8 uA a slot charges a slot's 30 fF of line by the clamp drop within
 * the 4 ns steering edge. The diode runs below the cascodes' density, so
 * the transconductor drains sit about 55 mV under SRC at tt. Its area
 * keeps the line level within about 11 mV (one sigma) for the LSB group,
 * where a minimum device would spread by 44 mV.
 .subckt lv_pga_ctl_line LINE SRC PG VCL VDD VSS slots=1
 * L=1 for the match with the sink
-XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=6.6  L=2     nf=1  m={slots} mult={slots}
-+     ad=1.91 as=1.91 pd=13.78 ps=13.78
+XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=8    L=2     nf=1  m={slots} mult={slots}
++     ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRD   LINE  LINE  SRC   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.3   nf=1  m={slots} mult={slots}
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamp follower, at the density of its replica XFR
@@ -37,8 +37,8 @@ XCL   VDD   VCL   LINE  VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.5   nf=1  m={s
 * its current; the 3 % is the gap a handover leaves between the lines.
 .subckt lv_pga_ctl_steer A B GA GB PG VDD VSS slots=1
 * same unit as the pull-up
-XREF  X     PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=6.6  L=2     nf=1  m={slots} mult={slots}
-+     ad=1.91 as=1.91 pd=13.78 ps=13.78
+XREF  X     PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=8    L=2     nf=1  m={slots} mult={slots}
++     ad=2.32 as=2.32 pd=16.58 ps=16.58
 * switches, short for speed; they steer fully, so their match is free
 XSA   NA    GA    X     VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,10 +94,10 @@ XMN   Y     A     VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.35  nf=1
 .ends lv_pga_ctl_inv
 
 * ---- delayed keeper ---------------------------------------------------
-* OFF high means the line is to be off. The keeper sinks 1 uA a slot, a
-* sixth of the line current and several times the spread that mismatch
-* gives a pull-up against its sink, so the clamp follower holds the
-* line at the clamp level. It engages about 20 ns after OFF rises,
+* OFF high means the line is to be off. The keeper sinks 1 uA a slot, an
+* eighth of the line current and about four times the spread (one
+* sigma) that mismatch gives a one-slot pull-up against its sink, so
+* the clamp follower holds the line at the clamp level. It engages about 20 ns after OFF rises,
 * when the handover is over, and lets go as soon as OFF falls.
 .subckt lv_pga_ctl_keep OFF LINE VKB VDD VSS slots=1
 * 20 ns: about 110 kohm of res_high_po against 0.2 pF
@@ -158,8 +158,8 @@ XB3   M3 S SB P3 N3 D3 SRC VO PG VCL VKB VDD VSS  lv_pga_ctl_bit  slots=8
 * ---- current reference ----------------------------------------------
 * A copy of the VCAS replica at its own density and source resistor
 * carries the replica's 50 uA, which the pfet diode turns into the gate
-* of every pull-up and reference here (five 10 uA units of W=5, L=1,
-* so W=3.3 gives a line its 6.6 uA).
+* of every pull-up and reference here (five 10 uA units of W=10, L=2,
+* so W=8 gives a line its 8 uA).
 * In power-down VCAS is at VSS and the weak pfet holds PG at VDD, so
 * every current here stops; without it PG would settle only a
 * subthreshold drop below VDD and every pull-up would leak.
@@ -178,15 +178,15 @@ CWPG  PG    VSS   20f
 * their current follows the line level less than it would nearer the
 * knee. The capacitor holds SRC while a handover moves charge between
 * the lines.
-XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=10.5
+XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=8.1
 XCS   SRC   VSS         sky130_fd_pr__cap_mim_m3_1  W=70  L=70
 
 * ---- steering gate level ---------------------------------------------
 * VO sits one weak pfet drop below the steering pair's common source,
 * taken from a one-slot copy of an on side, so the side turned off
 * stays off by a margin that follows the pfet threshold over corners.
-XVR   XR    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=6.6  L=2     nf=1  m=2  mult=2
-+     ad=1.91 as=1.91 pd=13.78 ps=13.78
+XVR   XR    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=8    L=2     nf=1  m=2  mult=2
++     ad=2.32 as=2.32 pd=16.58 ps=16.58
 XVS   NR    VSS   XR    VDD   sky130_fd_pr__pfet_01v8  W=2    L=0.15  nf=1
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVN   NR    NR    VSS   VSS   sky130_fd_pr__nfet_01v8  W=1    L=2     nf=1
@@ -214,8 +214,8 @@ XKBD  VKB   VKB   VSS   VSS   sky130_fd_pr__nfet_01v8  W=4.2  L=4     nf=1
 * VE plus a follower VGS at the clamp followers' own density, so an off
 * line rests at VE. The drop is a resistor against a mirrored current,
 * not a subthreshold VGS, so mismatch moves it by millivolts.
-XOP   VON   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=6.6  L=2     nf=1  m=3  mult=3
-+     ad=1.91 as=1.91 pd=13.78 ps=13.78
+XOP   VON   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=8    L=2     nf=1  m=3  mult=3
++     ad=2.32 as=2.32 pd=16.58 ps=16.58
 XOD   VON   VON   SRC   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.3   nf=1  m=2  mult=2
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRM   VON   VE    VSS   sky130_fd_pr__res_high_po  W=0.35  L=135

@@ -1,0 +1,80 @@
+Off-line margin, line matching and line current of the control
+==============================================================
+
+An off gate line rested at a clamp level taken from a line diode at
+1/1500 of its on density, about 0.3 V below the on level. The clamp
+reference was two minimum devices (W = 0.5 um, L = 0.15 um) copied with
+m but without mult, so ngspice gave each copy one draw of a single
+device. By the kit's mismatch model such a device spreads by 44 mV (one
+sigma), and a few sigma of clamp error turned every off line of a
+channel partly on.
+
+1. How far below the on level an off line must sit
+-------------------------------------------------
+
+An off cascode shares its source with the on cascode of its slot, so the
+current that it takes follows the gap between the two gates. A sweep of
+one cascode (W = 8 um, L = 0.15 um, source at 0.3 V, ngspice on
+2026-12-21) gave the fractions below of the on current of 150 uA.
+
+=====================  ======  ======  ======
+Gate below the on gate tt      slow    fast
+=====================  ======  ======  ======
+200 mV                 3.5 %   1.9 %   5.9 %
+250 mV                 1.2 %   0.46 %  2.4 %
+300 mV                 0.35 %  0.10 %  0.90 %
+=====================  ======  ======  ======
+
+An off line must therefore sit at least 300 mV below the lowest on line
+to carry under 1 % of its slot's current at every corner. The states
+bench prints this gap as offline_margin_mv, from the DC level of every
+line in four states that turn each line on in one and off in another,
+and project rows hold it at 300 mV at tt, slow and fast and in every
+mismatch sample.
+
+2. The clamp level
+------------------
+
+VON is a line diode of two units at the lines' own density, so it sits
+at the on level. VE lies a resistor drop below it, 5 uA through
+res_high_po, and the clamp followers hold each off line at VE. The drop
+no longer hangs on a subthreshold replica, and mismatch moves it by the
+match of one resistor and two current mirrors. At first the 5 uA was
+the difference of a 10 uA sink and the follower replica's 5 uA, whose
+mismatch moved the drop by about 30 mV (one sigma); the replica now
+takes 1 uA of a 6 uA sink.
+
+3. Line matching
+----------------
+
+Each slot's current follows its line level through the transconductor's
+drain. The line diode is now W = 1 um, L = 0.3 um (10.6 mV one sigma
+against 44 mV), and SRC sits higher, so the drains sit near 0.30 V at tt
+against 0.25 V before. The sweep of section 1 found the transconductor's
+gds/ID at 1.06 per volt at 0.25 V and 0.92 per volt at 0.30 V at tt.
+
+Two mismatch samples on the schematic PGA showed what else moved the
+gap (``ngspice -b`` on copies of the states deck, seeds 4 and 5 at slow
+and tt, 2026-12-21, outside the project):
+
+- an LSB line whose pull-up outran its sink and keeper rested at 0.95 V
+  instead of 0.73 V. The pull-ups and steering references are now
+  W = 6.6 um, L = 2 um, four times the area.
+- the current reference of one control block copied VCAS 12 % low, so
+  its whole off-line drop shrank with its current. The copy and the
+  replica that it copies are now W = 10.8 um, L = 0.6 um.
+
+4. Line current and power
+-------------------------
+
+A line takes 6.6 uA a slot instead of 9 uA. The release and the handover
+of a word change stay inside 2.1 % of the tail current (wakeup and switch
+benches, section 5 of the datasheet), and the active power at tt is
+18.2 mW against 19.2 mW before
+(``signoff sim signoff/lowland_vector.toml power --corner tt``,
+2026-12-21).
+
+The larger drop costs the release some of its margin. The wakeup bench
+gives a release dip of 2.08 % at slow and 2.09 % at fast, against 1.04 %
+and 1.40 % with the old clamp (``signoff sim ... wakeup``, 2026-12-21);
+the limit is 3 %.
