@@ -8,30 +8,34 @@
 * current itself stops rather than being steered to VSS. It sits at the
 * source, where its gate drive is the full supply. The output side has an
 * identical switch, so the mirror stays 1:1 and its branch opens too.
-* 50 uA at gm/ID 10, L=0.5: 8.9 uA/um
-XMN0  IREF  IREF  SREF  VSS   sky130_fd_pr__nfet_01v8  W=6    L=0.5   nf=1
-+     ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 50 uA in a long device, so that the copy holds within about 1 %
+* (one sigma) in a mismatch sample
+XMN0  IREF  IREF  SREF  VSS   sky130_fd_pr__nfet_01v8  W=24   L=2     nf=1
++     ad=6.96 as=6.96 pd=48.58 ps=48.58
 XSW   SREF  BIAS_EN VSS VSS   sky130_fd_pr__nfet_01v8  W=4    L=0.15  nf=1
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1  PG    IREF  SOUT  VSS   sky130_fd_pr__nfet_01v8  W=6    L=0.5   nf=1
-+     ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1  PG    IREF  SOUT  VSS   sky130_fd_pr__nfet_01v8  W=24   L=2     nf=1
++     ad=6.96 as=6.96 pd=48.58 ps=48.58
 XSWD  SOUT  BIAS_EN VSS VSS   sky130_fd_pr__nfet_01v8  W=4    L=0.15  nf=1
 +     ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- PMOS mirror, 10 uA a unit ----------------------------------------
-* gm/ID 12 at L=0.3: 2.1 uA/um, so W=5 a unit, for headroom under VCMB
-* at the slow corner
-XMP0  PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=5  mult=5
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPG  VGH   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=6  mult=6
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPC  VCAS  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=5  mult=5
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPM  VCMB  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=5    L=0.3   nf=1  m=10  mult=10
-+     ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 0.5 uA/um at L=1.2 leaves headroom under VCMB at the slow corner and
+* holds each ratio within about 1 % (one sigma). At L=0.3 the mirror
+* spread by about 5 %, and the control blocks' clamp drop and line
+* currents, which follow VCAS, spread with it. XMPG is trimmed to set
+* the PGA tails near 4.3 mA at tt.
+XMP0  PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=20   L=1.2   nf=1  m=5  mult=5
++     ad=5.80 as=5.80 pd=40.58 ps=40.58
+XMPG  VGH   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=18.7 L=1.2   nf=1  m=6  mult=6
++     ad=5.42 as=5.42 pd=37.98 ps=37.98
+XMPC  VCAS  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=20   L=1.2   nf=1  m=5  mult=5
++     ad=5.80 as=5.80 pd=40.58 ps=40.58
+XMPM  VCMB  PG     VDD   VDD   sky130_fd_pr__pfet_01v8  W=20   L=1.2   nf=1  m=10  mult=10
++     ad=5.80 as=5.80 pd=40.58 ps=40.58
 
 * ---- VG, transconductor replica --------------------------------------
-* 60 uA in a 1/2.5 replica of a unit. Its drain must sit where the PGA's
+* 56 uA in a 1/2.5 replica of a unit. Its drain must sit where the PGA's
 * transconductor drains do. A wide device stacked on it, with its gate a
 * resistor drop above VG, holds it there within about 40 mV over the
 * corners. The stack is self-contained on purpose: a cascode gated from
@@ -45,7 +49,8 @@ XRT   RTD   VG    VSS   VSS   sky130_fd_pr__nfet_01v8  W=3.2  L=0.15  nf=1
 
 * ---- VCAS, cascode replica -------------------------------------------
 * The control blocks copy its 50 uA as their current reference, through
-* a device and source resistor of the same size.
+* a device and source resistor of the same size, both long enough to
+* match within 1 %.
 XCR   VCAS  VCAS  CRS   VSS   sky130_fd_pr__nfet_01v8  W=10.8 L=0.6   nf=1
 +     ad=3.13 as=3.13 pd=22.18 ps=22.18
 XRCR  CRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
@@ -58,7 +63,7 @@ XCRES VCAS  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30
 * that the control's SRC sets, for the cascodes' VDS.
 XMR   VCMB  VCMB  MRS   VSS   sky130_fd_pr__nfet_01v8  W=9.2  L=0.15  nf=2
 +     ad=1.33 as=2.67 pd=9.78 ps=19.56
-XRMR  MRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.3
+XRMR  MRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=15
 XCMB  VCMB  VSS         sky130_fd_pr__cap_mim_m3_1  W=30  L=30  m=3  mult=3
 
 * ---- power-down -------------------------------------------------------

@@ -15,7 +15,7 @@
 * ---- gate line, one slot ---------------------------------------------
 * 8 uA a slot charges a slot's 30 fF of line by the clamp drop within
 * the 4 ns steering edge. The diode runs below the cascodes' density, so
-* the transconductor drains sit about 55 mV under SRC at tt. Its area
+* the transconductor drains sit about 40 mV under SRC at tt. Its area
 * keeps the line level within about 11 mV (one sigma) for the LSB group,
 * where a minimum device would spread by 44 mV.
 .subckt lv_pga_ctl_line LINE SRC PG VCL VDD VSS slots=1
@@ -174,11 +174,11 @@ CWPG  PG    VSS   20f
 
 * ---- common source of the line diodes --------------------------------
 * The line currents of the PGA return through one resistor. SRC sits
-* near 0.35 V at tt, so the transconductor drains sit near 0.30 V and
+* near 0.36 V at tt, so the transconductor drains sit near 0.32 V and
 * their current follows the line level less than it would nearer the
 * knee. The capacitor holds SRC while a handover moves charge between
 * the lines.
-XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=8.1
+XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=7.6
 XCS   SRC   VSS         sky130_fd_pr__cap_mim_m3_1  W=70  L=70
 
 * ---- steering gate level ---------------------------------------------
@@ -218,7 +218,7 @@ XOP   VON   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=8    L=2     nf=1  m=3 
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
 XOD   VON   VON   SRC   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.3   nf=1  m=2  mult=2
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRM   VON   VE    VSS   sky130_fd_pr__res_high_po  W=0.35  L=135
+XRM   VON   VE    VSS   sky130_fd_pr__res_high_po  W=0.35  L=126
 XEP   VCL   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=1    L=2     nf=1
 +     ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFR   VCL   VCL   VE    VSS   sky130_fd_pr__nfet_01v8  W=2    L=0.5   nf=1

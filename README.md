@@ -21,7 +21,8 @@ current whatever the code.
 Each of the twelve gate lines of a PGA is a diode fed by its own current
 from `lv_pga_ctl`. A code change steers a sink from one line to another,
 so the two lines carry one slot's current between them at every instant,
-and an off line rests at a clamp level just below conduction.
+and an off line rests at a clamp level about 0.4 V below the on level,
+where its cascodes carry well under 1 % of the slot's current.
 
 ```
              +---------+  GIP,GIN  +--------+
@@ -100,19 +101,28 @@ met.
 ## 3. Use
 
 The main job runs the whole macro with the sequencer at the typical corner
-(wake with the RF input off, then all 16 PHASE words with the RF on) and
-prints the phase of each state and the number of states within half a
+and prints the phase of each state and the number of states within half a
 step of ideal:
 
     make function
+
+The macro wakes with the RF input off. After READY the sequencer takes
+one PHASE word every two clock cycles, and each word is judged over two
+carrier periods from 38 ns after the clock edge that takes it, with the RF
+input on only in a raised-cosine burst from 1.75 ns before that window.
+The first call installs the PyPI packages of `requirements.txt` and builds
+the co-simulation library and the drawn cell.
 
 `make check` runs the tests of the measurement scripts and of the model,
 the co-simulation smoke run, and the sequencer's testbench and reset test
 on the RTL and on the synthesised gates.
 
 `make states`, `make compression`, `make wakeup`, `make powerdown`,
-`make power` and `make noise` run one bench at the corner of its row, and
-`CORNER=slow make states` picks another. `make logic-bench` runs the
+`make power`, `make noise` and `make switch` run one bench at the corner
+of its row, and `CORNER=slow make states` picks another. The switch bench
+changes the phase word with the RF on, from 0 to 90 degrees and back and
+from 45 to 225 degrees, and prints the settling of the output phase and
+the excursion of the tail currents. `make logic-bench` runs the
 sequencer's testbench and reset test, and `make flow` takes the sequencer
 through the stock OpenROAD flow and times it at slow and fast. `make gds`
 writes the drawn PGA cell to `build/gds/lv_pga.gds`. `make signoff` runs
@@ -125,8 +135,8 @@ These runs stay outside CI, because they take long or judge variants:
   crossings of `benches/crossing_corners.toml`, with the rows of the
   macro, and the pga bench with the drawn cell's row;
 - `make mismatch` runs the states bench with 30 mismatch samples at tt,
-  slow and fast and prints the worst RMS phase error, its mean and the
-  mean plus three sigma;
+  slow and fast and 100 at ff, -40 C and 1.62 V, and prints the worst RMS
+  phase error, its mean and the mean plus three sigma;
 - `make technique` patches a copy of the sources so that the dummy
   cascode gates sit at VSS, and runs the states and pga benches at tt and
   fast with and without the dummies;
@@ -152,7 +162,9 @@ platform. The drawn cell needs gdstk from PyPI to write its GDS, and
 Magic and netgen, which `signoff` calls for DRC, extraction and LVS;
 KLayout, run in batch, draws the layout PNG. The measurement scripts and
 the model need Python 3 with NumPy, the tests need pytest, and the plots
-need matplotlib, all from PyPI.
+need matplotlib. These PyPI packages are listed once, in
+`requirements.txt`, and `make packages`, the first prerequisite of the
+build and of the tests, installs them.
 
 ## 5. Run time
 
