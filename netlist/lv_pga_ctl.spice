@@ -19,7 +19,7 @@
 * keeps the line level within about 11 mV (one sigma) for the LSB group,
 * where a minimum device would spread by 44 mV.
 .subckt lv_pga_ctl_line LINE SRC PG VCL VDD VSS slots=1
-* L=1 for the match with the sink
+* L=2 for the match with the sink
 XUP   LINE  PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=8    L=2     nf=1  m={slots} mult={slots}
 +     ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRD   LINE  LINE  SRC   VSS   sky130_fd_pr__nfet_01v8  W=1    L=0.3   nf=1  m={slots} mult={slots}

@@ -64,6 +64,19 @@ and tt, 2026-12-21, outside the project):
   its whole off-line drop shrank with its current. The copy and the
   replica that it copies are now W = 10.8 um, L = 0.6 um.
 
+A sign-off run then failed the margin row at tt in one of its ten
+samples (296 mV, CI run of 2026-12-21 on commit 9fc6782). In that sample
+VCAS itself carried 12 % less than nominal, because the bias bank's
+pfet mirror (L = 0.3 um) and its nfet input pair (L = 0.5 um) spread by
+about 5 % (one sigma), and every clamp drop follows the reference
+current. The mirror is now W = 20 um, L = 1.2 um a unit and the input
+pair W = 24 um, L = 2 um, about 1 % each. The longer devices mirror
+with less output conductance, which moved every branch current, so the
+bias bank was re-centred (VG replica current, VCMB source resistor).
+The tails now sit within 4.20 to 4.32 mA at tt, slow and fast, against
+4.05 to 4.85 mA in the landed design (operating points of the
+45-degree word on the schematic PGA, ngspice, 2026-12-21).
+
 4. Line current and power
 -------------------------
 
