@@ -24,7 +24,7 @@ XSWD  SOUT  BIAS_EN VSS VSS   sky130_fd_pr__nfet_01v8  W=4    L=0.15  nf=1
 * holds each ratio within about 1 % (one sigma). At L=0.3 the mirror
 * spread by about 5 %, and the control blocks' clamp drop and line
 * currents, which follow VCAS, spread with it. XMPG is trimmed to set
-* the PGA tails near 4.3 mA at tt.
+* the PGA tails near 4.2 mA at tt.
 XMP0  PG    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=20   L=1.2   nf=1  m=5  mult=5
 +     ad=5.80 as=5.80 pd=40.58 ps=40.58
 XMPG  VGH   PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=18.7 L=1.2   nf=1  m=6  mult=6

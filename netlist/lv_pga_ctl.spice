@@ -15,7 +15,7 @@
 * ---- gate line, one slot ---------------------------------------------
 * 8 uA a slot charges a slot's 30 fF of line by the clamp drop within
 * the 4 ns steering edge. The diode runs below the cascodes' density, so
-* the transconductor drains sit about 40 mV under SRC at tt. Its area
+* the transconductor drains sit about 35 mV under SRC at tt. Its area
 * keeps the line level within about 11 mV (one sigma) for the LSB group,
 * where a minimum device would spread by 44 mV.
 .subckt lv_pga_ctl_line LINE SRC PG VCL VDD VSS slots=1
@@ -174,11 +174,11 @@ CWPG  PG    VSS   20f
 
 * ---- common source of the line diodes --------------------------------
 * The line currents of the PGA return through one resistor. SRC sits
-* near 0.36 V at tt, so the transconductor drains sit near 0.32 V and
+* near 0.32 V at tt, so the transconductor drains sit near 0.28 V and
 * their current follows the line level less than it would nearer the
 * knee. The capacitor holds SRC while a handover moves charge between
 * the lines.
-XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=7.6
+XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=6.6
 XCS   SRC   VSS         sky130_fd_pr__cap_mim_m3_1  W=70  L=70
 
 * ---- steering gate level ---------------------------------------------

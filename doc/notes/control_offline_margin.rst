@@ -49,9 +49,14 @@ takes 1 uA of a 6 uA sink.
 
 Each slot's current follows its line level through the transconductor's
 drain. The line diode is now W = 1 um, L = 0.3 um (10.6 mV one sigma
-against 44 mV), and SRC sits higher, so the drains sit near 0.30 V at tt
-against 0.25 V before. The sweep of section 1 found the transconductor's
-gds/ID at 1.06 per volt at 0.25 V and 0.92 per volt at 0.30 V at tt.
+against 44 mV), and SRC sits a little higher, so the drains sit near
+0.28 V at tt against 0.25 V before. The transconductor's gds/ID is 1.06
+per volt at 0.25 V and 0.92 per volt at 0.30 V at tt (W = 8 um,
+L = 0.15 um at 150 uA, swept in ngspice on 2026-12-21). Drains at
+0.32 V were tried as well. They widened the phase spread of one PGA
+over its codes from 1.74 to 1.95 degrees at fast against the drawn
+cell's 2-degree row, because the cascodes above them then had only
+0.21 V of drain headroom under the summing node.
 
 Two mismatch samples on the schematic PGA showed what else moved the
 gap (``ngspice -b`` on copies of the states deck, seeds 4 and 5 at slow
@@ -73,7 +78,7 @@ current. The mirror is now W = 20 um, L = 1.2 um a unit and the input
 pair W = 24 um, L = 2 um, about 1 % each. The longer devices mirror
 with less output conductance, which moved every branch current, so the
 bias bank was re-centred (VG replica current, VCMB source resistor).
-The tails now sit within 4.20 to 4.32 mA at tt, slow and fast, against
+The tails now sit within 4.08 to 4.18 mA at tt, slow and fast, against
 4.05 to 4.85 mA in the landed design (operating points of the
 45-degree word on the schematic PGA, ngspice, 2026-12-21).
 

@@ -69,34 +69,42 @@ the drawn cell `lv_pga`, extracted with its capacitances, in every
 transistor run. The other four blocks are simulated from their netlists,
 so `signoff` labels the macro's figures "on the schematic".
 
-The CI run of 2026-12-21 on commit eed3321 ended both configurations in
+The CI run of 2026-12-21 on commit 4f829cd ended both configurations in
 SIGNOFF PASS. The table gives the worst figure of each row of the
 specification over tt, slow and fast.
 
 | Row                                  | Limit            | Worst      | Where         |
 |--------------------------------------|------------------|------------|---------------|
-| RMS phase error                      | at most 6 deg    | 0.87 deg   | fast          |
-| RMS phase error, 10 mismatch samples | at most 6 deg    | 1.98 deg   | tt            |
-| RMS gain error                       | at most 1.0 dB   | 0.20 dB    | fast          |
-| Mean gain                            | at least -6 dB   | -1.25 dB   | fast          |
-| Input P1dB, 45-degree state          | at least -12 dBm | -0.78 dBm  | slow          |
-| Wake-up settling                     | at most 1000 ns  | 377 ns     | slow          |
-| READY after settling                 | at least 0 ns    | 228 ns     | slow          |
-| Power-down current                   | at most 10 uA    | 4.51 uA    | fast          |
-| Active power                         | at most 25 mW    | 19.2 mW    | tt            |
+| RMS phase error                      | at most 6 deg    | 0.91 deg   | fast          |
+| RMS phase error, 10 mismatch samples | at most 6 deg    | 0.92 deg   | tt            |
+| RMS gain error                       | at most 1.0 dB   | 0.21 dB    | fast          |
+| Mean gain                            | at least -6 dB   | -1.69 dB   | fast          |
+| Input P1dB, 45-degree state          | at least -12 dBm | +0.77 dBm  | slow          |
+| Wake-up settling                     | at most 1000 ns  | 428 ns     | slow          |
+| READY after settling                 | at least 0 ns    | 177 ns     | slow          |
+| Power-down current                   | at most 10 uA    | 1.58 uA    | fast          |
+| Active power                         | at most 25 mW    | 18.5 mW    | tt            |
 | Whole circuit, states in place       | 16               | 16         | every corner  |
-| Model against transistors, RMS phase | at most 1.5 deg  | 0.0078 deg | tt            |
+| Model against transistors, RMS phase | at most 1.5 deg  | 0.0067 deg | tt            |
 | Sequencer testbench failures         | 0                | 0          | RTL and gates |
 | Unknown outputs after reset          | 0                | 0          | RTL and gates |
 | Routed sequencer, worst slack        | at least 0 ns    | 0.126 ns   | hold, slow    |
 | Routed sequencer, DRC violations     | 0                | 0          |               |
 | Noise figure (stretch)               | at most 10 dB    | 18.2 dB    | fast, missed  |
 
+The same run judges the project's own rows. A phase word changed with
+the RF on settles within 1 degree in at most 27.4 ns (slow) against
+100 ns, and the tail currents move by at most 1.03 % from 45 to 225
+degrees and 2.28 % on the 0-to-90-degree handovers against 3 %. An off
+gate line sits at least 400 mV below the on lines at tt, slow and fast
+and at least 340 mV in every mismatch sample, against 300 mV, where its
+cascodes carry under 1 % of the slot's current. The RMS phase error of
+the mismatch samples at slow and fast is at most 1.24 degrees.
+
 `signoff/lv_pga.toml` judges the drawn cell alone, with Magic DRC, netgen
-LVS and the phase spread of one PGA over its 15 codes (at most 1.54
-degrees), and the four planted faults of the macro and the missing
-contact of the cell were caught. `signoff/pending` lists what is not
-met.
+LVS and the phase spread of one PGA over its 15 codes, and the four
+planted faults of the macro and the missing contact of the cell were
+caught. `signoff/pending` lists what is not met.
 
 ## 3. Use
 
