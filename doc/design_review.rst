@@ -288,8 +288,9 @@ in the datasheet.
      - The bias bank's enable inverter started the operating point with
        its clamps half on, and its VG replica was cascoded from the VCAS
        branch. The replica is now self-contained and the clamps are
-       resistive pull-downs. Mismatch samples at tt and fast solve
-       directly; at slow some still step gmin.
+       resistive pull-downs. In make mismatch no operating point at tt
+       steps gmin, 49 of 630 do at slow and 42 of 630 at fast, where
+       the control's logic chains still settle slowly.
      - CPU time of the states runs in the README, the note on operating
        points that needed gmin stepping
    * - P3
@@ -297,17 +298,20 @@ in the datasheet.
        group's unit transconductance spread by about 11 %.
      - medium
      - Line diodes four times the area, the transconductor drains about
-       50 mV higher, pull-ups and steering references four times the
-       area, and a larger current reference copy.
+       30 mV higher, pull-ups and steering references several times the
+       area, and the bias bank's mirrors and the control's reference
+       copy long enough to match within 1 %. The worst of 30 samples is
+       0.91, 1.23 and 1.24 degrees at tt, slow and fast.
      - rows phase_error_mismatch, phase_error_mismatch_corners,
        gain_error_mismatch and gain_error_mismatch_corners, make
        mismatch, make model-spread (smallest group's spread)
    * - P4
      - The control blocks cost 2.4 mW, 19.2 mW in all at tt.
      - low
-     - A line takes 6.6 uA a slot instead of 9 uA, which the release and
-       the handover of a word change still hold within the 3 % band.
-       18.2 mW at tt.
+     - A line and its steering reference take 8 uA a slot instead of
+       9 uA, and the bias bank's tails were re-centred. The release and
+       the handover of a word change stay within 2.2 % of the tail
+       current. 17.98 mW at tt.
      - power bench (row power), wakeup and switch benches
    * - P5
      - A phase word changed while READY is high was judged by no row,
@@ -327,7 +331,10 @@ in the datasheet.
      - Every copy made with m carries mult. An off line rests a resistor
        drop of about 0.4 V below a replica of the on level, and the
        states bench prints the smallest gap between an on and an off
-       line.
+       line: at least 320 mV in the 90 samples of make mismatch, against
+       300 mV for 1 % at ff and 85 C. At ff, -40 C and 1.62 V 9 of 100
+       samples fall to 281 mV, which is 0.17 % there (listed in
+       signoff/pending).
      - rows offline_margin, offline_margin_mismatch and
        offline_margin_mismatch_corners, make mismatch with 100 samples
        at ff, -40 C and 1.62 V

@@ -258,3 +258,14 @@ lowered the transconductor drains by about 60 mV at tt, so it was not kept
 (``signoff sim signoff/lowland_vector.toml states --corner tt``, an
 earlier clamp level, 2026-12-21). The cause of the worst samples is not
 found yet.
+
+7. Revision of the control
+--------------------------
+
+The steered lines stay. The clamp level, the line matching, the line
+current and the power-down leakage were revised later, and the release
+with both WAIT values stays within 1.93 % at tt, slow and fast (CI run
+of 2026-12-21 on commit 2b41651). The design notes "Off-line margin,
+line matching and line current of the control" and "Power-down current
+of the control blocks" give the changes, and the mismatch cost that
+section 6 left open is closed there.

@@ -85,14 +85,40 @@ The tails now sit within 4.08 to 4.18 mA at tt, slow and fast, against
 4. Line current and power
 -------------------------
 
-A line takes 6.6 uA a slot instead of 9 uA. The release and the handover
-of a word change stay inside 2.1 % of the tail current (wakeup and switch
-benches, section 5 of the datasheet), and the active power at tt is
-18.2 mW against 19.2 mW before
-(``signoff sim signoff/lowland_vector.toml power --corner tt``,
-2026-12-21).
+A line and its steering reference take 8 uA a slot instead of 9 uA. At
+6.6 uA the handover of a word change moved the tails by 2.95 % at fast
+(switch bench, ``signoff sim``, 2026-12-21), too close to the 3 % row,
+and 8 uA brought it to 2.09 % (CI run of 2026-12-21 on commit 2b41651).
+The active power at tt is 17.98 mW in that run against 19.2 mW before.
 
-The larger drop costs the release some of its margin. The wakeup bench
-gives a release dip of 2.08 % at slow and 2.09 % at fast, against 1.04 %
-and 1.40 % with the old clamp (``signoff sim ... wakeup``, 2026-12-21);
-the limit is 3 %.
+The clamp drop costs the release and the handover some of their margin,
+because an incoming line climbs from further down. In the same CI run
+the release dips 1.93 % at slow and the 90-to-0-degree handover 2.20 %
+at slow, against 1.04 % and no row before; the limits are 3 %.
+
+5. Where the drop is too wide
+-----------------------------
+
+The drop is a resistor against a current mirrored from the reference, so
+it follows the resistors' corner: 353 mV at ff, -40 C and 1.62 V with
+low resistors and 545 mV at ff, 85 C and 1.98 V with high ones
+(``make crossings``, 2026-12-21). At the latter crossing the 90-to-0
+handover moves the tails by 3.07 %, over the 3 % row. The steering RC
+was run at four other lengths of its resistor on copies of the macro
+with the schematic PGA and the RF off, from 90 to 0 degrees at fast and
+at that crossing (``ngspice -b`` outside the project, 2026-12-21). The
+raw tail moved as below, and no length was better at both, so 450 um
+stays.
+
+=============  ========  ========
+Resistor, um   fast      crossing
+=============  ========  ========
+330            1.74 %    2.66 %
+380            1.43 %    2.31 %
+450            1.55 %    1.90 %
+520            1.78 %    1.73 %
+600            2.12 %    2.24 %
+=============  ========  ========
+
+The miss stays listed in ``signoff/pending``. A drop that follows
+temperature rather than the resistors' corner would close it.

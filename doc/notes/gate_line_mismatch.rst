@@ -35,7 +35,13 @@ Model, worst of 1000 samples at tt, deg        4.68        3.64
 Model, worst of 1000 samples at tt, dB         0.96        0.72
 =============================================  ==========  ==========
 
-The LSB group still has a single line device, so its unit
-transconductance spreads by about 11 % (one sigma) in the unit run. The
-group current follows its line level closely, which the next revision of
-the control block should look at.
+The LSB group still had a single line device, so its unit
+transconductance spread by about 11 % (one sigma) in the unit run. After
+the control's revision (the design note "Off-line margin, line matching
+and line current of the control") the unit run of ``make model-spread``
+(20 samples at tt, 2026-12-21, on commit 2b41651) gives the one-slot
+group 4.6 % in gain and 0.64 degrees in phase (one sigma), and each line
+3.3 % and 0.49 degrees. The slot's two transconductors account for
+about 3.8 % of the 4.6 %: the kit's mismatch model gives each W = 8 um,
+L = 0.15 um device 4.5 mV of threshold spread, which is 5.4 % of its
+current at gm/ID 12.

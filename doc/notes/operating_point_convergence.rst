@@ -45,21 +45,25 @@ fully on and fully off.
   control blocks' own mirror gate has the same weak pull-up.
 
 With these changes the bias bank alone converged directly in 319 of 320
-mismatch seeds over the eight corners (40 seeds each), and the whole
-macro with the schematic PGA in every one of 24 seeds at tt and fast
-(scripts outside the project that ran ``op`` on the state-2 deck,
-2026-12-21).
+mismatch seeds over the eight corners (40 seeds each, scripts outside the
+project that ran ``op`` on the bias bank and the bench reference,
+2026-12-21). In ``make mismatch`` on commit 2b41651, with the extracted
+PGA, the operating points that needed gmin stepping were 0 of 630 at tt
+(30 samples of 21 operating points each), 49 of 630 at slow, 42 of 630
+at fast, all but 21 of them in one sample, and 36 of 2100 at ff, -40 C
+and 1.62 V. A states run at tt took 14.7 s of CPU time alone before and
+takes about 17 s now, because it takes four more operating points for
+the gate lines' levels (section 5 of the README).
 
 3. Still open
 -------------
 
-At slow the whole macro still needs gmin stepping in some operating
-points, and more so with mismatch: 5 of 24 seeds in state 2 on the
-schematic PGA. Keeping the nodes of one bit's steering drives, or of a
-keeper's delay, at their solution cures a given sample (a search that
-removed ``.nodeset`` lines while the direct iteration still converged),
-but no single node does it for every sample. The logic gates, drives
-and keepers of a control block are about 250 MOSFETs whose first
-iteration starts at threshold, and at slow their chain does not always
-settle before the iteration limit. These samples cost about three times
-the CPU time of the others and give the same figures.
+The operating points that still step gmin are spread over the control
+blocks. Keeping the nodes of one bit's steering drives, or of a keeper's
+delay, at their solution cures a given sample (a search that removed
+``.nodeset`` lines while the direct iteration still converged), but no
+single node does it for every sample. The logic gates, drives and
+keepers of a control block are about 180 MOSFETs whose first iteration
+starts at threshold, and at slow their chain does not always settle
+within the iteration limit. Such a sample costs up to three times the
+CPU time of the others and gives the same figures.
