@@ -178,36 +178,45 @@ build and of the tests, installs them.
 
 `.ci/run` builds the views, then runs both sign-off configurations and
 `make check` side by side on the machine's 8 cores, and `signoff` runs
-eight simulations at a time, one ngspice thread each. The table gives
-the wall time of each bench's runs inside the CI run of 2026-12-21 on
-commit eed3321, with the other runs beside them.
+eight simulations at a time, one ngspice thread each. The CI run of
+2026-12-21 on commit 4f829cd took 21 min 39 s in a fresh clone with an
+empty HOME, with nothing else on the machine. The switch bench sets its
+length: its three runs start about eight minutes in and take about
+12 minutes each beside the other runs.
 
-| Bench       | Runs                                       | Longest run | All runs |
-|-------------|--------------------------------------------|-------------|----------|
-| function    | 3 (tt, slow, fast)                         | 798 s       | 2336 s   |
-| wakeup      | 3 (both WAIT values in each)               | 375 s       | 1042 s   |
-| compression | 4 (tt, slow, fast, fast at 1.62 V)         | 257 s       | 973 s    |
-| powerdown   | 1 (fast)                                   | 198 s       | 198 s    |
-| flow        | 1 (slow and fast timed inside)             | 166 s       | 166 s    |
-| states      | 14 (3 corners, fast at 1.62 V, 10 samples) | 108 s       | 772 s    |
-| model       | 1 (tt)                                     | 29 s        | 29 s     |
-| power       | 1 (tt)                                     | 19 s        | 19 s     |
-| quadrature  | 3                                          | 10 s        | 25 s     |
-| noise       | 3                                          | 7 s         | 19 s     |
-| logic       | 1                                          | 5 s         | 5 s      |
+The table gives the CPU time of one run of each bench, ngspice alone
+(`/usr/bin/time` on the decks that the CI run of 2026-12-21 on commit
+2b41651 wrote, eleven at a time on the 8 cores), and for the command
+benches the whole command. `signoff` adds about 3 s to each run for the
+extraction of the drawn cell.
 
-The whole CI run took 16 min 45 s. The three function runs, one at each
-corner, set its length, because they start about two minutes in, once
-the first states runs have freed their slots, and end last. The four
-planted faults run after the rows, in about 35 s.
+| Bench       | Runs in CI                                     | CPU of one run         |
+|-------------|------------------------------------------------|------------------------|
+| switch      | 3 (tt, slow, fast)                             | 576 s (tt)             |
+| wakeup      | 3 (both WAIT values in each)                   | 318 s (slow)           |
+| function    | 3 (tt, slow, fast)                             | 264 s (tt)             |
+| compression | 4 (tt, slow, fast, fast at 1.62 V)             | 236 s (tt)             |
+| powerdown   | 1 (fast)                                       | 196 s (fast)           |
+| flow        | 1 (slow and fast timed inside)                 | 141 s                  |
+| states      | 34 (3 corners, fast at 1.62 V, 30 samples)     | 22 s (tt), 64 s (a slow sample with gmin stepping) |
+| model       | 1 (tt)                                         | 36 s                   |
+| power       | 1 (tt)                                         | 17 s                   |
+| quadrature  | 3                                              | 8 s                    |
+| logic       | 1                                              | 8 s                    |
+| noise       | 3                                              | 7 s                    |
 
-Two changes of 2026-12-21 brought the run from 28 min 0 s (commit
-bec7db0, with a crossings run on three of the cores for its first 13
-minutes) to this time. The compression sweep was shortened from 28 steps
-of 24 carrier periods to 19 steps of 16. The function, wakeup,
-compression and powerdown decks solve with KLU in place of Sparse, which
-factors the macro's matrix in a third of the time with the same
-solution. In a test run of the function deck to 765 ns both solvers gave
-the same output phase to 0.0001 degrees, and between the two CI runs the
-figures of these benches agree to within 0.04 ns of settling time and
-0.04 % of release dip.
+The planted faults run after the rows, in about 60 s. `make function`
+took 4 min 37 s of wall time in a fresh clone with an empty HOME on a
+Python virtual environment without the project's packages, on commit
+c7c8c7f (2026-12-21), the build and the package installation included,
+with `make check` running beside it for its first two minutes; it ended
+with all 16 states in place. `make check` took 1 min 48 s in the same
+way, with every test passed.
+
+The function bench judges each PHASE word in a short RF burst after it
+has settled, instead of keeping the RF on from READY, which cut its run
+from 766 to 870 s of CPU to about 270 s (the design note
+"Whole-circuit transient run time"). A states run costs 22 s at tt,
+against about 15 s before the off-line margin's four extra operating
+points, and a mismatch sample at tt no longer steps gmin (the design
+note "Operating points that needed gmin stepping").
