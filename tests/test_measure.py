@@ -745,15 +745,18 @@ def test_states_bench_fails_without_line_levels(tmp_path):
     assert figures == {}
 
 
+def garble(path, line, field, text):
+    lines = path.read_text().splitlines()
+    fields = lines[line].split()
+    fields[field] = text
+    lines[line] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_states_bench_fails_on_a_garbled_line_level(tmp_path):
     states_case(tmp_path, code_phasors() / 15.0, np.full(16, 100.0 + 0.0j),
                 seed=37)
-    path = tmp_path / "lines.txt"
-    lines = path.read_text().splitlines()
-    fields = lines[5].split()
-    fields[13] = "nan"
-    lines[5] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "lines.txt", 5, 13, "nan")
     code, figures = run_cli("states", tmp_path)
     assert code != 0
     assert figures == {}
@@ -794,12 +797,7 @@ def test_states_bench_catches_a_factor_of_2(tmp_path, current_scale):
 def test_states_bench_fails_on_a_garbled_row(tmp_path):
     states_case(tmp_path, code_phasors() / 15.0, np.full(16, 80.0 + 0.0j),
                 seed=34)
-    path = tmp_path / "states.txt"
-    lines = path.read_text().splitlines()
-    fields = lines[9].split()
-    fields[6] = "3.1e-0x2"
-    lines[9] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "states.txt", 9, 6, "3.1e-0x2")
     code, figures = run_cli("states", tmp_path)
     assert code != 0
     assert figures == {}
