@@ -48,9 +48,9 @@ XRT   RTD   VG    VSS   VSS   sky130_fd_pr__nfet_01v8  W=3.2  L=0.15  nf=1
 +     ad=0.93 as=0.93 pd=6.98 ps=6.98
 
 * ---- VCAS, cascode replica -------------------------------------------
-* The control blocks copy its 50 uA as their current reference, through
-* a device and source resistor of the same size, both long enough to
-* match within 1 %.
+* The control blocks copy its 50 uA, scaled, as their current reference,
+* through a device and source resistor of the same density, both long
+* enough to match within 1 %.
 XCR   VCAS  VCAS  CRS   VSS   sky130_fd_pr__nfet_01v8  W=10.8 L=0.6   nf=1
 +     ad=3.13 as=3.13 pd=22.18 ps=22.18
 XRCR  CRS   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=18.5
