@@ -3,42 +3,46 @@
 * ----------------------------------------------------------------------
 .subckt lv_qsg RF_INP RF_INN GIP GIN GQP GQN VG VSS
 
-* ---- input tuning -----------------------------------------------------
-* Cancels the sections' capacitive input susceptance at 2.45 GHz. Lumped
-* inductor with the series R for Q = 10. L is set for the best worst-case
-* S11 over the corners, which leaves a few ohms of inductive residue at tt.
-LIN   RF_INP  LINM   5.15n
-RLIN  LINM    RF_INN 7.93
+* ---- input step-up ----------------------------------------------------
+* A series inductor in each input line and the sections' own capacitive
+* input susceptance form a low-pass L match from the 100 ohm source up
+* to the sections' parallel resistance of about 155 ohm, so every term
+* behind the sections sees about 1.2 times the voltage of a direct
+* match. Lumped inductors with the series R for Q = 10.
+LSP   RF_INP  LSPM   3.13n
+RLSP  LSPM    AP     4.82
+LSN   RF_INN  LSNM   3.13n
+RLSN  LSNM    AN     4.82
 
 * ---- I sections, at -45 degrees ---------------------------------------
 * C_I and C_Q are solved with the PGA's gate node as load, so their ratio
-* is well above the unloaded 5.83. They set S11 as much as R does,
-* because the loaded sections draw less real current than R/2. Both are
-* trimmed with the extracted PGA in place, because each femtofarad on a
-* gate node moves the quadrature by about 0.04 degrees.
+* is well above the unloaded 5.83. They are trimmed with the extracted
+* PGA in place, because each femtofarad on a gate node moves the
+* quadrature by about 0.04 degrees.
 *
-* The I/Q ratio follows the R and C corners by an amount set mostly by R_I
-* against the gate load, which does not follow them. R_I is therefore two
-* units in parallel, about 77 ohm, and the shunts to VSS take the I gain
-* back down to the Q gain. Being res_high_po as well, the shunts keep
-* their ratio to R_I over the corners and add no drift. A single unit
-* can't go below 101 ohm (W = 5.73 um is the widest, L = 0.5 um the
-* shortest), and mult=2 gives the shared draw the mismatch of two units.
-XRIP  RF_INP  IP     VSS  sky130_fd_pr__res_high_po  W=5.73  L=1.45  mult=2 m=2
-XRIN  RF_INN  IN     VSS  sky130_fd_pr__res_high_po  W=5.73  L=1.45  mult=2 m=2
-XCIP  IP      RF_INN      sky130_fd_pr__cap_mim_m3_1 W=11.54 L=11.54
-XCIN  IN      RF_INP      sky130_fd_pr__cap_mim_m3_1 W=11.54 L=11.54
-XRSIP IP      VSS    VSS  sky130_fd_pr__res_high_po  W=1.41  L=3.43
-XRSIN IN      VSS    VSS  sky130_fd_pr__res_high_po  W=1.41  L=3.43
+* The I/Q ratio follows the R and C corners by an amount set mostly by
+* the gate load against the section impedance, because the gate load
+* follows neither. The sections sit at the impedance where that spread
+* stays within 0.32 dB of zero at the sign-off corners and the
+* crossings; at 1.25 times it, the extracted gate load took the spread
+* to 0.61 dB. R_I is about 121 ohm, and the 349 ohm shunts to VSS take
+* the I gain back down to the Q gain. Being res_high_po as well, the
+* shunts keep their ratio to R_I over the corners.
+XRIP  AP      IP     VSS  sky130_fd_pr__res_high_po  W=5.73  L=0.85
+XRIN  AN      IN     VSS  sky130_fd_pr__res_high_po  W=5.73  L=0.85
+XCIP  IP      AN          sky130_fd_pr__cap_mim_m3_1 W=9.32  L=9.32
+XCIN  IN      AP          sky130_fd_pr__cap_mim_m3_1 W=9.32  L=9.32
+XRSIP IP      VSS    VSS  sky130_fd_pr__res_high_po  W=2.85  L=1.80
+XRSIN IN      VSS    VSS  sky130_fd_pr__res_high_po  W=2.85  L=1.80
 
 * ---- Q sections, at +45 degrees ---------------------------------------
-* R from the opposite input puts Q 90 degrees ahead of I. R_Q sits about
-* 80 % above R_I on purpose, because the loaded quadrature is stationary
-* over the R and C corners at only one ratio of the two.
-XRQP  RF_INN  QP     VSS  sky130_fd_pr__res_high_po  W=5.73  L=1.21
-XRQN  RF_INP  QN     VSS  sky130_fd_pr__res_high_po  W=5.73  L=1.21
-XCQP  QP      RF_INP      sky130_fd_pr__cap_mim_m3_1 W=23.36 L=23.36
-XCQN  QN      RF_INN      sky130_fd_pr__cap_mim_m3_1 W=23.36 L=23.36
+* R from the opposite input puts Q 90 degrees ahead of I. R_Q, about
+* 352 ohm, sits well above R_I on purpose, because the loaded quadrature
+* is stationary over the R and C corners at only one ratio of the two.
+XRQP  AN      QP     VSS  sky130_fd_pr__res_high_po  W=5.73  L=4.92
+XRQN  AP      QN     VSS  sky130_fd_pr__res_high_po  W=5.73  L=4.92
+XCQP  QP      AP          sky130_fd_pr__cap_mim_m3_1 W=14.15 L=14.15
+XCQN  QN      AN          sky130_fd_pr__cap_mim_m3_1 W=14.15 L=14.15
 
 * ---- gate coupling and bias -------------------------------------------
 * 10 kohm from VG against 2.3 pF gives the 23 ns time constant that the

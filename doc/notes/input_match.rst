@@ -55,3 +55,11 @@ with a shunt of about 1.07 kohm to VSS on each I node, and moved LIN to
 reads -12.89 dB at tt, -12.66 dB at slow and -13.00 dB at fast, and
 -12.63 to -13.00 dB at the five crossings, from the same commands on
 2026-12-21.
+
+The input network of the third noise-figure attempt (the design note
+"Noise figure: three attempts") has no shunt inductor. A 3.13 nH
+inductor with 4.82 ohm in series sits in each input line and matches
+the 100 ohm source up to the sections' parallel resistance of about
+155 ohm. The worst S11 of the 16 states then reads -18.71 dB at tt,
+-18.28 dB at slow and -18.74 dB at fast, and -17.63 to -19.37 dB at the
+five crossings (states bench with the extracted PGA, 2026-12-21).

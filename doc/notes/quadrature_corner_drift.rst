@@ -268,3 +268,39 @@ tt, netlist patched for one change at a time, 2026-12-21). Step 3 then
 becomes a change of C_I by -(7.0 dq + 239 dr) fF and of C_Q by
 (7.8 dq - 881 dr) fF. At the present sizes one micrometre of side is
 47 fF on C_I and 94 fF on C_Q.
+
+6. Sections behind an input step-up
+-----------------------------------
+
+The third noise-figure attempt (the design note "Noise figure: three
+attempts") put a series inductor in each input line in place of the
+shunt inductor, so that the sections sit at about 155 ohm behind an L
+match. A first solve on the schematic PGA (R_I 151 ohm, R_Q 439 ohm)
+read 90.37 to 92.58 degrees and an I/Q ratio of -0.61 to +0.20 dB over
+the eight corners on the extracted PGA, which the extracted gate wiring
+had moved by about +1.1 degrees and -0.2 dB and widened by 0.1 dB.
+
+The sections were scaled on the extracted PGA with three knobs, found by
+one step of each on the quadrature bench at all eight corners: the
+impedance of all sections together (R times s, C over s), C_I alone and
+the I shunts alone. Lowering s from 1 to 0.9 moved the quadrature by
+about -1.2 degrees, the ratio by +0.19 dB, and narrowed the ratio's span
+from 0.81 to 0.70 dB. C_I 5 % larger moved the quadrature by +1.3
+degrees, and shunts 5 % smaller by -0.36 degrees and +0.09 dB. The
+sections now sit at s = 0.8, with C_I 0.4 % below that scale and the
+shunts 11 % above it. The table gives the quadrature bench and the worst
+S11 (``signoff sim benches/crossings.toml quadrature noise states``,
+extracted PGA, 2026-12-21).
+
+==============  ===============  =============  ==============
+corner          quadrature, deg  I/Q ratio, dB  worst S11, dB
+==============  ===============  =============  ==============
+tt              88.94            -0.040         -18.71
+slow            90.60            +0.285         -18.28
+fast            89.98            -0.309         -18.74
+slow_hot        90.43            +0.320         -19.30
+fast_cold_low   91.12            -0.300         -17.69
+fast_hot_low    90.00            -0.309         -18.74
+slow_low_rc     91.16            -0.277         -17.63
+fast_high_rc    90.59            +0.299         -19.37
+==============  ===============  =============  ==============
