@@ -7,15 +7,17 @@ lowland-vector datasheet
 --------------
 
 lowland-vector sets the phase of one element of a 2.4 GHz phased-array
-receiver in 16 steps of 22.5 degrees. An RC all-pass network splits the
-differential input into I and Q, two identical sign-magnitude PGAs weight
+receiver in 16 steps of 22.5 degrees. A series inductor in each input
+line steps the 100 ohm source up to an RC all-pass network, which splits
+the differential input into I and Q, two identical sign-magnitude PGAs weight
 them by round(15 cos) and round(15 sin) of the selected phase, and a
 common-gate combiner sums the two output currents into a tuned load. A
 bias bank mirrors a 50 uA reference and cuts every current in power-down,
 and a 50 MHz sequencer wakes the bias, waits a pin-set number of cycles,
 releases the phase code and asserts READY. The macro is built from
-nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. Its three lumped
-inductors (Q = 10) sit outside the drawn core.
+nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. Its four lumped
+inductors (Q = 10), two at the input and two in the tank, sit outside the
+drawn core.
 
 The technique that sets the design apart is the dummy cascode at each
 PGA's input and output. Each PGA has 15 unit slots, grouped 1, 2, 4 and 8
@@ -28,15 +30,18 @@ the outputs so that its signal cancels. Every transconductor therefore
 conducts in every code, and every output node carries the same width and
 the same DC current whatever the code. The gate load seen by the
 quadrature generator and the bias of the combiner stay constant, and the
-phase of one PGA moves by 1.2 degrees over its 15 codes instead of
+phase of one PGA moves by 1.4 degrees over its 15 codes instead of
 54 degrees without the dummies (section 12).
 
 Each of a PGA's twelve gate lines is a diode fed by its own current from
 the control block `lv_pga_ctl`. A code change steers a sink from one
 line to another, so the two lines carry one slot's current between them
-at every instant. An off line rests at a clamp level about 0.4 V below
-the on level, a resistor drop from a replica of the on line, where its
-cascodes carry well under 1 % of the slot's current.
+at every instant. An off line rests at a clamp level about 0.42 V below
+a replica of the on line, where its cascodes carry well under 1 % of the
+slot's current. The drop is the VGS of a diode at its
+zero-temperature-coefficient density times a ratio of two resistors, so
+it holds within 400 to 449 mV over temperature, supply and the process
+and resistor corners.
 
 2. Pins
 -------
@@ -97,28 +102,28 @@ and R for the routed sequencer.
 ~~~~~~~~~~~~~~~~~
 
 The table gives every row of the specification, from the CI run
-2b41651 of 2026-12-21. A row without a corner is judged at tt,
+7746b05 of 2026-12-21. A row without a corner is judged at tt,
 slow and fast.
 
 ==================================  ============  =======  =======  =======  =====
 Row                                 Limit         tt       slow     fast     Basis
 ==================================  ============  =======  =======  =======  =====
-RMS phase error, deg                at most 6     0.64     0.79     0.89     X
-RMS phase error, 10 samples, deg    at most 6     0.91     –        –        X
-RMS gain error, dB                  at most 1.0   0.17     0.17     0.20     X
-Mean gain, dB                       at least -6   -1.16    -1.01    -1.97    X
-Input P1dB, 45-degree state, dBm    at least -12  +1.42    -0.31    +1.66    X
-Wake-up settling, ns                at most 1000  –        427      –        X
-READY after settling, ns            at least 0    –        179      –        X
+RMS phase error, deg                at most 6     0.68     0.87     0.96     X
+RMS phase error, 10 samples, deg    at most 6     1.00     –        –        X
+RMS gain error, dB                  at most 1.0   0.17     0.18     0.21     X
+Mean gain, dB                       at least -6   +0.45    +0.56    -0.37    X
+Input P1dB, 45-degree state, dBm    at least -12  +0.15    -1.88    +0.48    X
+Wake-up settling, ns                at most 1000  –        433      –        X
+READY after settling, ns            at least 0    –        172      –        X
 Power-down current, uA              at most 10    –        –        1.58     X
-Active power, mW                    at most 25    17.98    –        –        X
+Active power, mW                    at most 25    18.53    –        –        X
 Whole circuit, states in place      16            16       16       16       X
-Model agreement, deg RMS            at most 1.5   0.0057   –        –        M, X
+Model agreement, deg RMS            at most 1.5   0.0098   –        –        M, X
 Testbench failures                  at most 0     0        –        –        G
 Unknown outputs after reset         at most 0     0        –        –        G
 Worst slack, slow and fast, ns      at least 0    0.126    –        –        R
 Routing violations                  at most 0     0        –        –        R
-Noise figure (stretch), dB          at most 10    16.96    15.71    18.42    X
+Noise figure (stretch), dB          at most 10    15.62    14.40    17.06    X
 ==================================  ============  =======  =======  =======  =====
 
 4.2 Project rows
@@ -130,24 +135,24 @@ row over samples gives the worst of its ten samples at that corner.
 =========================================  ================  =======  =======  =======
 Row                                        Limit             tt       slow     fast
 =========================================  ================  =======  =======  =======
-Worst S11 of the 16 states, dB             at most -10       -12.89   -12.66   -13.00
-Quadrature, Q alone against I alone, deg   88.5 to 91.5      89.06    90.37    90.54
-I/Q gain ratio, dB                         see below         -0.019   +0.250   -0.257
-Model quadrature, deg (M)                  88.5 to 91.5      89.05    –        –
-RMS phase error, 10 samples, deg           at most 6         –        1.09     1.24
-RMS gain error, 10 samples, dB             at most 1.0       0.19     0.19     0.23
-Off-line margin, mV                        at least 300      411      425      397
-Off-line margin, 10 samples, mV            at least 300      350      363      337
-Tail settling, WAIT = 24, ns               at most 1000      367      427      333
-READY margin, WAIT = 24, ns                at least 0        238      179      272
-Tail settling, WAIT = 63, ns               at most 1000      367      427      333
-READY margin, WAIT = 63, ns                at least 0        1018     959      1052
-Release peak, %                            at most 3         0.06     0.03     0.17
-Release dip, %                             at most 3         1.38     1.93     1.51
-Word change, settling, ns                  at most 100       20.7     27.4     18.6
-Word change, tail, 45 to 225 deg, %        at most 3         0.60     0.59     1.07
-Word change, tail, 0 to 90 deg, %          at most 3         1.59     2.10     1.73
-Word change, tail, 90 to 0 deg, %          at most 3         1.77     2.20     2.09
+Worst S11 of the 16 states, dB             at most -10       -18.71   -18.28   -18.74
+Quadrature, Q alone against I alone, deg   88.5 to 91.5      88.94    90.60    89.98
+I/Q gain ratio, dB                         see below         -0.040   +0.285   -0.309
+Model quadrature, deg (M)                  88.5 to 91.5      88.91    –        –
+RMS phase error, 10 samples, deg           at most 6         –        1.00     1.35
+RMS gain error, 10 samples, dB             at most 1.0       0.20     0.20     0.25
+Off-line margin, mV                        at least 300      414      430      417
+Off-line margin, 10 samples, mV            at least 300      381      393      385
+Tail settling, WAIT = 24, ns               at most 1000      376      433      346
+READY margin, WAIT = 24, ns                at least 0        229      172      259
+Tail settling, WAIT = 63, ns               at most 1000      376      433      346
+READY margin, WAIT = 63, ns                at least 0        1009     952      1039
+Release peak, %                            at most 3         0.09     0.05     0.17
+Release dip, %                             at most 3         1.19     1.63     1.43
+Word change, settling, ns                  at most 100       20.7     26.9     19.2
+Word change, tail, 45 to 225 deg, %        at most 3         0.59     0.63     1.07
+Word change, tail, 0 to 90 deg, %          at most 3         1.21     1.73     1.81
+Word change, tail, 90 to 0 deg, %          at most 3         1.37     1.84     1.95
 =========================================  ================  =======  =======  =======
 
 The I/Q gain ratio is held within +/-0.2 dB at tt, where the network is
@@ -156,8 +161,8 @@ the smallest gap between an on gate line and an off gate line of the
 same PGA over the states, from the lines' DC levels in four states that
 turn every line on in one and off in another (the design note "Off-line
 margin, line matching and line current of the control"). At ff,
-85 C and 1.62 V the same run gives 0.90 degrees RMS phase error, 0.20 dB
-RMS gain error, -2.70 dB mean gain and +0.92 dBm input P1dB, which the
+85 C and 1.62 V the same run gives 0.97 degrees RMS phase error, 0.21 dB
+RMS gain error, -1.10 dB mean gain and -0.28 dBm input P1dB, which the
 project rows of that crossing hold to the specification's limits.
 
 5. Phase states
@@ -187,16 +192,16 @@ state 10, where both sign bits flip and 44 steering gates rise at once.
 The table gives the time from the code edge until the phase stays within
 1 degree of its final value, and the largest excursion of either tail
 current from its settled value, averaged over one carrier period, from
-the CI run 2b41651 of 2026-12-21.
+the CI run 7746b05 of 2026-12-21.
 
 =================================  =======  =======  =======
 Figure                             tt       slow     fast
 =================================  =======  =======  =======
-Settling, 0 to 90 degrees, ns      20.7     27.4     18.6
-Settling, 90 to 0 degrees, ns      19.4     25.2     17.3
-Tail excursion, 0 to 90, %         1.59     2.10     1.73
-Tail excursion, 90 to 0, %         1.77     2.20     2.09
-Tail excursion, 45 to 225, %       0.60     0.59     1.07
+Settling, 0 to 90 degrees, ns      20.7     26.9     19.2
+Settling, 90 to 0 degrees, ns      19.6     25.1     17.7
+Tail excursion, 0 to 90, %         1.21     1.73     1.81
+Tail excursion, 90 to 0, %         1.37     1.84     1.95
+Tail excursion, 45 to 225, %       0.59     0.63     1.07
 =================================  =======  =======  =======
 
 A remnant x of the outgoing channel shows as atan(x) in the phase, so
@@ -279,29 +284,29 @@ Nothing is cached or typed in.
 
 The model bench also runs the transistor macro for the 16 states and
 compares the two. The table gives its figures at tt in the CI run
-2b41651 of 2026-12-21.
+7746b05 of 2026-12-21.
 
 =========================================  ===========  ============
 Figure                                     Model (M)    Transistors (X)
 =========================================  ===========  ============
-Phase difference, RMS over 16 states, deg  0.0057       –
-Phase difference, worst state, deg         0.0104       –
-Gain difference, RMS over 16 states, dB    0.0020       –
-RMS phase error, deg                       0.648        0.644
-RMS gain error, dB                         0.168        0.167
-Mean gain, dB                              -1.157       -1.160
-Quadrature, deg                            89.05        89.06
-I/Q gain ratio, dB                         -0.023       -0.019
-Worst S11, dB                              -12.90       -12.89
+Phase difference, RMS over 16 states, deg  0.0098       –
+Phase difference, worst state, deg         0.0159       –
+Gain difference, RMS over 16 states, dB    0.0019       –
+RMS phase error, deg                       0.683        0.676
+RMS gain error, dB                         0.172        0.171
+Mean gain, dB                              +0.453       +0.446
+Quadrature, deg                            88.91        88.94
+I/Q gain ratio, dB                         -0.042       -0.040
+Worst S11, dB                              -18.72       -18.71
 =========================================  ===========  ============
 
 The row judges the agreement at tt only. The same command run at slow
-and fast on 2026-12-21 on commit 2b41651 (``signoff sim
-signoff/lowland_vector.toml model --corner slow,fast``) gave 0.0038 and
-0.0107 degrees RMS, with a model quadrature of 90.36 and 90.52 degrees.
-The composition misses the full-scale codes by at most 0.082 % against
-the PGA run with every group on, and the bare sections, unloaded, would
-give 81.3 degrees of quadrature at tt, because C_I and C_Q are solved
+and fast on 2026-12-21 on commit 2b41651, before the input step-up
+(``signoff sim signoff/lowland_vector.toml model --corner slow,fast``),
+gave 0.0038 and 0.0107 degrees RMS, and was not run again. The
+composition misses the full-scale codes by at most 0.052 % against the
+PGA run with every group on, and the bare sections, unloaded, would
+give 85.6 degrees of quadrature at tt, because C_I and C_Q are solved
 with the gate load in place.
 
 8.3 From 2.3 to 2.6 GHz
@@ -310,10 +315,10 @@ with the gate load in place.
 ``make model-sweep`` runs the model and the transistors at 31
 frequencies from 2.3 to 2.6 GHz at tt.
 
-The run of 2026-12-21 on commit 2b41651 gave a worst RMS phase error of
-0.675 degrees on the transistors and 0.679 degrees from the model, both
-at 2.3 GHz, and a worst RMS gain error of 0.175 dB and 0.176 dB, also at
-2.3 GHz. The model stays within 0.0076 degrees and 0.0020 dB RMS of the
+The run of 2026-12-21 on commit 7746b05 gave a worst RMS phase error of
+0.717 degrees on the transistors and 0.724 degrees from the model, both
+at 2.3 GHz, and a worst RMS gain error of 0.181 dB and 0.182 dB, also at
+2.3 GHz. The model stays within 0.012 degrees and 0.0020 dB RMS of the
 transistors over the band.
 
 .. figure:: plot_phase_error_sweep.png
@@ -327,22 +332,22 @@ transistors over the band.
 ``make model-spread`` first runs one PGA group at a time with 20
 fixed-seed mismatch samples at tt, and fits an error for each gate line
 and for each slot. The model then draws 1000 samples of both PGAs from
-those errors. The run of 2026-12-21 on commit 2b41651 fitted 3.3 % in
-gain and 0.49 degrees in phase for each line, and 3.3 % and 0.42 degrees
-for each slot. The one-slot group's transconductance spread by 4.6 % in
-gain and 0.64 degrees in phase over the 20 samples. The table compares
+those errors. The run of 2026-12-21 on commit 7746b05 fitted 3.1 % in
+gain and 0.43 degrees in phase for each line, and 2.9 % and 0.37 degrees
+for each slot. The one-slot group's transconductance spread by 4.1 % in
+gain and 0.56 degrees in phase over the 20 samples. The table compares
 the model's 1000 samples with the transistors' 30 samples of
 ``make mismatch`` at tt (section 11).
 
 ==========================  =================  ======================
 RMS phase error, deg        Model, 1000 (M)    Transistors, 30 (X)
 ==========================  =================  ======================
-Worst sample                1.77               0.91
-Mean                        1.01               0.73
-Mean plus 3 sigma           1.66               1.02
+Worst sample                1.65               1.00
+Mean                        0.99               0.76
+Mean plus 3 sigma           1.58               1.16
 ==========================  =================  ======================
 
-The model's spread is wider than the transistors', with a mean 38 %
+The model's spread is wider than the transistors', with a mean 30 %
 higher. Its fit gives every line one error whatever the size of its
 group, while each line of the control block spreads less the more slots
 it has, which is the likely reason. The model also leaves out the
@@ -350,52 +355,63 @@ mismatch of the quadrature generator's R and C, of the shared bias and
 control nodes and of the combiner, and it draws both PGAs from the I
 channel's statistics. A sigma fitted from 20 samples carries about 16 %
 of uncertainty. The same 1000 samples put the RMS gain error at 0.22 dB
-on average and 0.37 dB in the worst sample.
+on average and 0.36 dB in the worst sample.
 
 8.5 Noise
 ~~~~~~~~~
 
 ``make model-noise`` composes the noise figure from the blocks' own
-``.noise`` runs at tt. The run of 2026-12-21 on commit 2b41651 gave
-16.98 dB against 16.96 dB from the transistors' noise bench in the same
+``.noise`` runs at tt. The run of 2026-12-21 on commit 7746b05 gave
+15.66 dB against 15.62 dB from the transistors' noise bench in the same
 run. Section 9 gives the breakdown.
 
 9. Noise figure
 ---------------
 
-The noise figure at 2.45 GHz in the 45-degree state reads 17.0 dB at
-tt, 15.7 dB at slow and 18.4 dB at fast on the transistors (X, CI run
-2b41651), against a stretch row of 10 dB, which is missed. The table
+The noise figure at 2.45 GHz in the 45-degree state reads 15.62 dB at
+tt, 14.40 dB at slow and 17.06 dB at fast on the transistors (X, CI run
+7746b05), against a stretch row of 10 dB, which is missed. The table
 gives the model's breakdown of the added noise at tt (M, ``make
-model-noise`` of 2026-12-21 on the same commit).
+model-noise`` of 2026-12-21 on the same commit), beside the breakdown
+before the input step-up (commit 2b41651).
 
-=========================================  ===========
-Source                                     Share, %
-=========================================  ===========
-Transconductors                            49.7
-Dummy cascodes of idle slots               21.3
-Resistors of the quadrature generator      16.9
-Combiner                                   8.3
-Active cascodes                            3.9
-Bias and control                           0.0
-=========================================  ===========
+=========================================  ===============  ===========
+Source                                     Before, %        Share, %
+=========================================  ===============  ===========
+Transconductors                            49.7             47.0
+Dummy cascodes of idle slots               21.3             20.0
+Quadrature generator, R and input L        16.9             21.7
+Combiner                                   8.3              7.8
+Active cascodes                            3.9              3.6
+Bias and control                           0.0              0.0
+=========================================  ===============  ===========
 
 The two halves of an idle slot act as a differential pair on the high
 source impedance of its transconductor drains, so the dummies add a
 fifth of the noise. The passive all-pass network loses signal ahead of
 the first transconductor, so every later source is referred to the input
-through that loss. At 17.0 dB the added noise is 49 times the source's,
-and 10 dB allows 9 times, so the row needs 5.5 times less added noise.
-Even the transconductors alone would exceed it, so no resizing of these
-five blocks reaches the row without gain ahead of the quadrature
-generator. The row stays printed as missed in every sign-off run.
+through that loss. A series inductor in each input line now steps the
+source up to the sections, which lowered every term behind them by the
+same factor and the noise figure by 1.3 dB at every corner. At 15.6 dB
+the added noise is 36 times the source's, of which the sections'
+resistors and inductors give about 8, and 10 dB allows 9 times, so the
+row needs gain ahead of the quadrature generator.
+
+Three design attempts were made, one on each of the largest terms. The
+idle-slot dummies were lengthened, which gained 0.1 to 0.2 dB and lost
+two handover rows. More transconductance per milliwatt gained 0.5 to
+0.8 dB for about 5.7 mW more at tt. Both were recorded on copies and not
+kept. The input step-up was kept. The design note "Noise figure: three
+attempts" gives their figures. The row stays printed as missed in every
+sign-off run.
 
 10. Crossings
 -------------
 
-``make crossings`` of 2026-12-21 (on commit 2b41651) ran every bench but
-the function bench once at five crossings beyond the sign-off corners,
-with the extracted PGA, and judged the macro's rows there. The crossings
+``make crossings`` of 2026-12-21, on the netlists of commit 7746b05,
+ran every bench but the function bench once at five crossings beyond
+the sign-off corners, with the extracted PGA, and judged the macro's
+rows there. The crossings
 are slow_hot (ss, 85 C, 1.62 V, high R and C), fast_cold_low (ff, -40 C,
 1.62 V, low R and C), fast_hot_low (ff, 85 C, 1.62 V, low R and C),
 slow_low_rc (ss, -40 C, 1.62 V, low R and C) and fast_high_rc (ff, 85 C,
@@ -405,82 +421,82 @@ cell's own row).
 ================================  ========  =============  ============  ===========  ============
 Figure                            slow_hot  fast_cold_low  fast_hot_low  slow_low_rc  fast_high_rc
 ================================  ========  =============  ============  ===========  ============
-RMS phase error, deg              0.93      0.96           0.90          0.91         0.98
-RMS gain error, dB                0.18      0.22           0.20          0.19         0.21
-Mean gain, dB                     -2.54     +0.15          -2.70         -0.66        -2.04
-Worst S11, dB                     -12.89    -12.66         -13.00        -12.63       -12.91
-Quadrature, deg                   90.88     90.93          90.54         90.93        91.05
-I/Q gain ratio, dB                +0.302    -0.285         -0.256        -0.274       +0.298
-Input P1dB, dBm                   +1.23     +0.46          +0.92         -2.37        +5.22
-Active power, mW                  15.8      16.1           15.2          14.9         21.6
-Noise figure, dB                  18.5      15.5           18.7          16.1         17.9
+RMS phase error, deg              0.93      1.01           0.97          0.94         0.94
+RMS gain error, dB                0.18      0.23           0.21          0.19         0.21
+Mean gain, dB                     -0.87     +1.61          -1.10         +0.78        -0.35
+Worst S11, dB                     -19.30    -17.69         -18.74        -17.63       -19.37
+Quadrature, deg                   90.43     91.12          90.00         91.16        90.59
+I/Q gain ratio, dB                +0.320    -0.300         -0.309        -0.277       +0.299
+Input P1dB, dBm                   -0.24     -0.84          -0.28         -3.76        +3.42
+Active power, mW                  16.2      16.4           15.7          15.2         22.4
+Noise figure, dB                  17.0      14.4           17.3          15.0         16.4
 Power-down current, uA            1.14      1.15           1.23          1.12         1.58
-Off-line margin, mV               487       353            383           365          545
-Settling, WAIT = 24, ns           426       338            347           343          415
-Settling, WAIT = 63, ns           426       338            347           343          415
-READY margin, WAIT = 24, ns       179       268            259           263          190
-Release peak, %                   0.03      0.18           0.15          0.12         0.01
-Release dip, %                    1.82      1.68           1.59          1.92         2.55
-Word change, settling, ns         27.1      17.1           18.2          18.3         27.1
-Word change, tail, 45-225, %      0.59      0.89           1.04          0.66         1.23
-Word change, tail, 0-90, %        1.71      2.04           1.73          2.39         2.58
-Word change, tail, 90-0, %        1.94      2.12           2.05          2.45         3.07
-PGA phase spread, deg (L)         0.98      1.54           1.93          1.08         1.65
+Off-line margin, mV               449       400            414           416          429
+Settling, WAIT = 24, ns           429       358            359           359          426
+Settling, WAIT = 63, ns           429       358            359           359          426
+READY margin, WAIT = 24, ns       176       248            246           246          179
+Release peak, %                   0.06      0.22           0.17          0.16         0.02
+Release dip, %                    1.42      1.78           1.50          1.99         1.68
+Word change, settling, ns         26.5      17.4           18.7          18.3         26.6
+Word change, tail, 45-225, %      0.64      1.05           1.14          0.80         1.31
+Word change, tail, 0-90, %        0.95      2.43           1.81          2.72         1.31
+Word change, tail, 90-0, %        1.18      2.52           2.12          2.78         1.67
+PGA phase spread, deg (L)         1.01      1.54           1.98          1.07         1.68
 ================================  ========  =============  ============  ===========  ============
 
-Every row holds at every crossing but one. The tail excursion of the
-90-to-0-degree handover reaches 3.07 % at fast_high_rc against the 3 %
-of the project row switch_tail_handover_down. There the high resistors
-widen the off-line margin to 545 mV, and the incoming lines have
-furthest to climb. The miss stays listed in ``signoff/pending``. The I/Q
-gain ratio spans -0.285 to +0.302 dB, inside the +/-0.4 dB that the
-project row iq_ratio_corners sets at slow and fast. The mean gain falls
-below the design aim of -2 dB at slow_hot, fast_hot_low and
-fast_high_rc, where hot devices carry the bias current with the least
-gm. ``signoff sim`` judges every row at every corner it runs, so the
-target also prints the tt-only row iq_ratio and the stretch row
-noise_figure as missed at every crossing, and ends with an error.
+Every row holds at every crossing. The off-line margin spans 400 to
+449 mV, against 353 to 545 mV before the clamp drop was made flat, and
+the worst handover moves the tails by 2.78 % at slow_low_rc, where the
+resistors are low and the transconductor drains sit lowest. That is
+over the design aim of 2.5 % at two crossings (fast_cold_low and
+slow_low_rc), though under the 3 % row; the design note "Off-line
+margin, line matching and line current of the control" gives what was
+tried. The I/Q gain ratio spans -0.309 to +0.320 dB, inside the
++/-0.4 dB that the project row iq_ratio_corners sets at slow and fast.
+The mean gain now lies above -2 dB at every crossing. ``signoff sim``
+judges every row at every corner it runs, so the target also prints the
+tt-only row iq_ratio and the stretch row noise_figure as missed at every
+crossing, and ends with an error.
 
 11. Mismatch
 ------------
 
-``make mismatch`` of 2026-12-21 (on commit 2b41651) ran the states bench
-with 30 fixed-seed mismatch samples at each sign-off corner and 100 at
-ff, -40 C and 1.62 V, where the transconductor drains sit lowest, with
-the extracted PGA (X). The table gives the RMS phase and gain error and
-the off-line margin.
+``make mismatch`` of 2026-12-21, on the netlists of commit 7746b05, ran
+the states bench with 30 fixed-seed mismatch samples at each sign-off
+corner and 100 at ff, -40 C and 1.62 V, where the transconductor drains
+sit lowest, with the extracted PGA (X). The table gives the RMS phase
+and gain error and the off-line margin.
 
 ============================  =====  =====  =====  ===================
 Figure                        tt     slow   fast   ff, -40 C, 1.62 V
 ============================  =====  =====  =====  ===================
 Samples                       30     30     30     100
-Phase error, worst, deg       0.91   1.23   1.24   1.32
-Phase error, mean, deg        0.73   0.87   0.99   1.04
-Mean plus 3 sigma, deg        1.02   1.36   1.34   1.44
-Gain error, worst, dB         0.19   0.23   0.24   0.27
-Gain error, mean, dB          0.17   0.18   0.21   0.23
-Off-line margin, least, mV    329    363    320    281
-Off-line margin, mean, mV     378    384    366    322
+Phase error, worst, deg       1.00   1.52   1.35   1.59
+Phase error, mean, deg        0.76   0.91   1.06   1.09
+Mean plus 3 sigma, deg        1.16   1.46   1.62   1.59
+Gain error, worst, dB         0.20   0.24   0.25   0.30
+Gain error, mean, dB          0.18   0.18   0.22   0.23
+Off-line margin, least, mV    357    351    363    343
+Off-line margin, mean, mV     385    398    389    373
 ============================  =====  =====  =====  ===================
 
 Every sample meets the specification's 6 degrees, the project's 1.0 dB
-and the design aim of 2 degrees. Before the control's revision the
-same target gave 1.98, 2.69 and 2.76 degrees in the worst sample at tt,
-slow and fast. The off-line margin holds 300 mV in every sample at the
-sign-off corners. At ff, -40 C and 1.62 V it falls under 300 mV in 9 of
-the 100 samples, to 281 mV. The 300 mV row is set by ff at 85 C, and at
--40 C a gap of 280 mV leaves an off cascode 0.17 % of the on current
-(a sweep of one cascode in ngspice, 2026-12-21), so every off line stays
-under 1 % there too. The miss stays listed in ``signoff/pending``.
+and the design aim of 2 degrees, and every sample holds the off-line
+margin above 330 mV, the design aim, at all four corners. Before the
+clamp drop was made flat the same target left 9 of the 100 samples at
+ff, -40 C and 1.62 V under 300 mV, at 281 mV at worst. A further 30
+samples at slow with ``--seed 1221`` (seeds 12210001 to 12210030, which
+the project had not run before) gave an off-line margin of at least
+378 mV, at most 1.36 degrees and 0.23 dB, on the same netlists.
 
 The mean gain of a sample spreads by about 0.5 dB (one sigma) at every
 corner. No row judges it, and the RMS gain error about each sample's
-own mean stays under 0.27 dB.
+own mean stays under 0.30 dB.
 
 12. Dummy cascodes
 ------------------
 
-``make technique`` of 2026-12-21 (on commit 2b41651) patched a copy of
+``make technique`` of 2026-12-21 (on commit 7746b05) patched a copy of
 the sources so that the dummy cascode gates of both PGAs sit at VSS and
 the lines' clamp followers are off, so that an idle slot conducts
 nothing, and ran the states and pga benches at tt and fast. The table
@@ -489,10 +505,10 @@ compares the two.
 ==============================  ==========================  ======================
 Figure                          With dummies, tt and fast   Without, tt and fast
 ==============================  ==========================  ======================
-RMS phase error, deg (X)        0.64, 0.89                  2.14, 2.17
-RMS gain error, dB (X)          0.17, 0.20                  0.28, 0.29
-Mean gain, dB (X)               -1.16, -1.97                -1.25, -1.92
-PGA phase spread, deg (L)       1.31, 1.74                  54.06, 50.26
+RMS phase error, deg (X)        0.68, 0.96                  2.15, 2.18
+RMS gain error, dB (X)          0.17, 0.21                  0.28, 0.30
+Mean gain, dB (X)               +0.45, -0.37                +0.37, -0.33
+PGA phase spread, deg (L)       1.36, 1.78                  54.01, 50.16
 ==============================  ==========================  ======================
 
 Without the dummies the combiner's current and the gate load follow the
@@ -508,7 +524,7 @@ The sequencer ``lv_sequencer`` is synthesisable SystemVerilog. Its
 registers other than the EN synchroniser sit behind the kit's clock-gating
 cell, so only two flip-flops are clocked with EN low. Three checks judge
 it, and the table gives their figures from the CI run
-2b41651 of 2026-12-21 (G).
+7746b05 of 2026-12-21 (G).
 
 =====================================  ==============  ======================
 Check                                  Figure          Limit
@@ -563,7 +579,8 @@ twelve gate lines run on met3 and cross no signal wire. The cell measures
    Drawn layers of ``lv_pga`` (``make layout-png``).
 
 The cell's own configuration gave the results below in the CI run
-2b41651 of 2026-12-21.
+7746b05 of 2026-12-21. The phase spread is judged with the quadrature
+generator's output as source, so it moved with the input step-up.
 
 =============================================  ==========================================
 Check or row                                   Result
@@ -571,8 +588,25 @@ Check or row                                   Result
 DRC                                            no violation
 LVS (Magic and netgen)                         150 devices and 18 ports match
 Extraction                                     551.9 fF of wiring, capacitance only
-Phase spread over the 15 codes, at most 2 deg  1.31 tt, 0.82 slow, 1.74 fast (L)
+Phase spread over the 15 codes, at most 2 deg  1.36 tt, 0.82 slow, 1.78 fast (L)
 =============================================  ==========================================
+
+The blocks that are not drawn yet are estimated from their netlists.
+The table gives the passive content of one control block ``lv_pga_ctl``,
+of which the macro holds two, before and after it got one steering RC
+per group.
+
+=====================================  ==========  ==========
+Item                                   Before      Now
+=====================================  ==========  ==========
+res_high_po, steering RCs, mm          27.0        3.4
+res_high_po, keeper delays, mm         1.4         1.4
+res_high_po, other, mm                 0.2         0.2
+MIM, steering RCs, um2                 240         445
+MIM, reservoir on SRC, um2             4900        5929
+MIM, keeper delays and other, um2      1625        1625
+MIM in all, um2                        6765        7999
+=====================================  ==========  ==========
 
 15. Stability and start-up
 --------------------------
@@ -587,14 +621,14 @@ no stability or start-up row applies.
 
 Each fault is a patch that ``signoff`` applies to a copy of the project
 before it runs the check that the fault names. The table gives the outcome
-in the CI run 2b41651 of 2026-12-21.
+in the CI run 7746b05 of 2026-12-21.
 
 =================  ================================================  ======================  ==========
 Fault              Slip                                              Caught by               Figure
 =================  ================================================  ======================  ==========
-q_sign_lines       Q channel's P and N gate lines exchanged          spec:phase_error        103.8 deg
-cq_slip            C_Q drawn with C_I's side, 11.54 um for 23.36 um  spec:phase_error        25.5 deg
-cq_slip_model      the same slip, judged on the model                spec:model_quadrature   149.4 deg
+q_sign_lines       Q channel's P and N gate lines exchanged          spec:phase_error        104.8 deg
+cq_slip            C_Q drawn with C_I's side, 9.32 um for 14.15 um   spec:phase_error        12.1 deg
+cq_slip_model      the same slip, judged on the model                spec:model_quadrature   118.9 deg
 counter_early      wake count compared with WAIT less one            spec:logic_bench        1276
 missing_contact    LSB slot's dummy-gate strap loses its contact     lvs:lv_pga              net open
 =================  ================================================  ======================  ==========
@@ -603,26 +637,24 @@ missing_contact    LSB slot's dummy-gate strap loses its contact     lvs:lv_pga 
 --------------
 
 Every row of the specification and every project row is met at tt, slow
-and fast, except the noise-figure stretch row, which gates nothing and
-stays printed as missed (section 9). Two project rows are missed at a
-crossing outside the sign-off corners, and ``signoff/pending`` lists
-both:
-
-- the off-line margin falls to 281 mV in 9 of 100 mismatch samples at
-  ff, -40 C and 1.62 V, against 300 mV, which still leaves an off line
-  at 0.17 % of its slot's current there (section 11);
-- the tail excursion of the 90-to-0-degree handover reaches 3.07 % at
-  fast_high_rc, against 3 % (section 10).
+and fast, and at the five crossings. The noise-figure stretch row gates
+nothing and stays printed as missed, beside its analysis and three
+recorded design attempts (section 9), and ``signoff/pending`` lists it.
 
 The design aims below are missed but bind no row.
 
-- The mean gain falls below -2 dB at slow_hot (-2.54 dB), fast_hot_low
-  (-2.70 dB), fast_high_rc (-2.04 dB) and ff, 85 C, 1.62 V (-2.70 dB),
-  against an aim of -2 dB.
-- Some operating points of the mismatch samples at slow and fast still
-  need gmin stepping (49 and 42 of 630 in ``make mismatch``), which
-  costs CPU time but not accuracy (the design note "Operating points
-  that needed gmin stepping").
+- The noise figure, 15.62 dB at tt, is the lowest that the three
+  attempts reached with every other row held.
+- The tail excursion of a handover reaches 2.52 % at fast_cold_low and
+  2.78 % at slow_low_rc, against an aim of 2.5 % (section 10).
+- The active power is 18.53 mW at tt against an aim of 18 mW. Lines of
+  9 uA instead of 8 uA, for the handover at the low-resistor crossings,
+  and the reference of the flat clamp drop cost 0.5 mW.
+- Some operating points of the mismatch samples at slow still need gmin
+  stepping (27 of 630 in ``make mismatch``, none at tt and fast, and 13
+  of 2100 at ff, -40 C and 1.62 V), which costs CPU time but not
+  accuracy (the design note "Operating points that needed gmin
+  stepping").
 - The output admittance of a PGA moves by 3 to 5 % with its code, which
   the dummies do not hold (section 8.1 and the design note "PGA output
   admittance that follows the code").

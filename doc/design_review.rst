@@ -11,7 +11,8 @@ testbench and its flow brought cases M1 to M4. A review of the landed
 macro brought cases P1 to P9, and a review of the plan beyond the
 specification cases V1 to V5. The table below keeps each fault that
 held, its severity, what was done about it, and the test or sign-off row
-that covers it now. A row marked pending names a part that is not built
+that covers it now. A review of the revised control and of the plan's
+sections on it brought the cases of the second table. A row marked pending names a part that is not built
 yet. Figures of cases R and C come from the sign-off run of 2026-12-20 on
 the schematic. Figures of cases L and D come from the runs of 2026-12-21 with both
 PGA channels simulated from the extracted drawn cell, named in the
@@ -333,8 +334,8 @@ in the datasheet.
        states bench prints the smallest gap between an on and an off
        line: at least 320 mV in the 90 samples of make mismatch, against
        300 mV for 1 % at ff and 85 C. At ff, -40 C and 1.62 V 9 of 100
-       samples fall to 281 mV, which is 0.17 % there (listed in
-       signoff/pending).
+       samples fell to 281 mV, which case C2 of the second table closed
+       (343 mV at worst).
      - rows offline_margin, offline_margin_mismatch and
        offline_margin_mismatch_corners, make mismatch with 100 samples
        at ff, -40 C and 1.62 V
@@ -362,3 +363,121 @@ in the datasheet.
        from 45 to 225 degrees and on both handovers.
      - switch bench and its measurement tests (a remnant of the outgoing
        channel that decays too slowly)
+
+Review of the revised control
+-----------------------------
+
+The revised control was reviewed at the corners, at six crossings and
+over a 30-sample mismatch run on a seed that the project had not run,
+and the plan's fixes were then read against the landed netlists. Its
+cases are named as that review named them, so its C1 to C5 are not the
+C1 to C3 of the table above. Figures of these cases come from the runs
+of 2026-12-21 named in the design notes and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The README's table of results came from an earlier commit than
+       the design it described.
+     - low
+     - The README's table and the datasheet's summary come from the CI
+       run of the last commit that changes a circuit, bench or limit,
+       and name it.
+     - README section 2, datasheet section 4
+   * - C2
+     - The clamp drop followed the resistors' corner, from 353 mV to
+       545 mV, and made both crossing misses: 281 mV in 9 of 100
+       mismatch samples at ff, -40 C, 1.62 V, and a 90-to-0-degree
+       handover of 3.07 % at fast_high_rc.
+     - medium
+     - The drop is VZ, the VGS of a diode near its zero-temperature-
+       coefficient density, times the ratio of two res_high_po
+       resistors, fed from the control's own mirror with no loop. The
+       gap spans 400 to 449 mV over the eight corners, and 343 mV at
+       worst in 100 samples at ff, -40 C, 1.62 V. The wider drop at the
+       low-resistor crossings raised their handover to 3.1 %, which
+       lines of 9 uA and an SRC reservoir of 11.9 pF brought to 2.78 %
+       at worst, over the 2.5 % aim but under the 3 % row.
+     - rows offline_margin, offline_margin_mismatch and
+       offline_margin_mismatch_corners, switch_tail_handover_up and
+       switch_tail_handover_down, make crossings, make mismatch, the
+       note on the off-line margin
+   * - C3
+     - The noise-figure row had an analysis but no attempt.
+     - medium
+     - Three attempts, on the dummies, the transconductors and the
+       signal at the gates. The third, an L match into sections at
+       about 155 ohm, was kept and lowered the noise figure by 1.3 dB at
+       every corner. The first lost two handover rows and the second
+       would have cost 5.7 mW; both were made on copies.
+     - noise bench (stretch row noise_figure), make model-noise, the
+       note on the noise-figure attempts
+   * - C4
+     - In 2 of 30 samples at slow a one-slot steer sank less than its
+       line's pull-up by more than the keeper made up, and the LSB's D
+       line rose 150 mV above the clamp.
+     - medium
+     - The one-slot steers' mirrors have four times the area
+       (W = 2 um, L = 4 um) and the two-slot steers' twice, so the 3 %
+       and the keeper cover at least 4.2 sigma at every corner.
+     - rows offline_margin_mismatch_corners, a 30-sample states run at
+       slow with seed 1221 (least margin 378 mV, no LSB off line more
+       than 43 mV above its channel's median)
+   * - C5
+     - Each control block held about 28.6 mm of steering resistor and
+       6,800 um2 of MIM, about ten times the PGA's area.
+     - low
+     - One steering RC per group, 450 um over the slot count, with the
+       slot's MIM grown to make up the resistor's own capacitance. A
+       block holds 5.0 mm of res_high_po and 8,000 um2 of MIM, the
+       reservoir on SRC included.
+     - switch bench at every corner, datasheet section 14, the note on
+       one steering RC per group
+   * - W1
+     - A drop proportional to absolute temperature, set for the cold
+       crossing, would reach about 570 mV hot and lose the handover.
+     - high
+     - The drop is flat in temperature (VZ holds within 13 mV from -40
+       to 85 C at each process corner) and in the resistors' corner.
+     - make crossings (margin 400 to 449 mV, handover at fast_high_rc
+       1.67 %), the note on the off-line margin
+   * - W2
+     - The SRC reservoir cannot shrink while the handover draws its
+       charge from it.
+     - medium
+     - The resistor area is saved in the steering RCs. The reservoir
+       grew from 9.8 to 11.9 pF for the slow part of the low-resistor
+       crossings' handover.
+     - switch bench, make crossings
+   * - W3
+     - The dummies' noise does not depend on the node that the two
+       halves share, so only their own noise current can lower it.
+     - medium
+     - The first attempt lengthened the dummies to L = 0.3 um. It gained
+       0.10 to 0.17 dB and lost the handover rows at slow and fast, so
+       it was recorded on a copy and not kept.
+     - the note on the noise-figure attempts
+   * - W4
+     - A 1.6 times step-up ahead of the sections widens the I/Q ratio's
+       spread to about 1.5 dB, against the 0.4 dB row.
+     - medium
+     - The step-up stops where the spread holds: the sections sit at
+       about 155 ohm, and the ratio spans -0.31 to +0.32 dB over the
+       eight corners on the extracted PGA. Step-ups of 1.6 and 2 times
+       lost the ratio rows on a copy.
+     - rows iq_ratio and iq_ratio_corners, make crossings, the note on
+       the quadrature generator's corner drift
+   * - W5
+     - Four sigma from the keeper alone would take about 1.8 uA a slot
+       and lower every off line by about 20 mV.
+     - low
+     - The one- and two-slot steers' mirrors were enlarged instead, and
+       the keeper keeps an eighth of the line current.
+     - as C4

@@ -118,7 +118,11 @@ nominal gap on average, because it is the smallest of twelve on lines
 less the largest of twelve off lines, and spreads by 10 to 14 mV (one
 sigma) about that. Thirty samples gave at least 343 mV at fast_cold_low
 and 333 mV at slow_low_rc (``signoff sim benches/crossings.toml states
---samples 30``, 2026-12-21, with lines of 8 uA).
+--samples 30``, 2026-12-21, with lines of 8 uA). On the landed control
+with lines of 9 uA, ``make mismatch`` (netlists of commit 7746b05) gave
+at least 357, 351 and 363 mV in 30 samples at tt, slow and fast, and
+343 mV in 100 samples at ff, -40 C and 1.62 V, where 9 of 100 had
+fallen under 300 mV before.
 
 5. Handover at the low-resistor crossings
 -----------------------------------------
@@ -175,6 +179,9 @@ twice the area (W = 1.41 um, L = 2.83 um) for the same reason.
 A states run of 30 mismatch samples at slow with ``--seed 1221``
 (samples seeded 12210001 to 12210030, which the project had not run
 before) gave an off-line margin of at least 378 mV (mean 399 mV), at
-most 1.14 degrees of RMS phase error and 0.21 dB of RMS gain error. No
-off line of an LSB group rose more than 43 mV above the median off line
-of its channel, against the 150 mV that the review found.
+most 1.36 degrees of RMS phase error and 0.23 dB of RMS gain error, on
+the netlists of commit 7746b05 with the extracted PGA (``signoff sim
+signoff/lowland_vector.toml states --corner slow --samples 30 --seed
+1221``, 2026-12-21). No off line of an LSB group rose more than 43 mV
+above the median off line of its channel in the four levelled states,
+against the 150 mV that the review found.

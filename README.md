@@ -10,7 +10,8 @@ range is 1.62 to 1.98 V from -40 to 85 C.
 
 ## 1. Block diagram
 
-An all-pass RC network splits the input into I and Q. Two identical
+A series inductor in each input line steps the 100 ohm source up to an
+all-pass RC network, which splits the input into I and Q. Two identical
 sign-magnitude PGAs weight them with the codes round(15 cos) and
 round(15 sin) of the selected phase, and a common-gate combiner sums the
 two output currents into a tuned load. Each PGA carries dummy cascodes at
@@ -21,8 +22,10 @@ current whatever the code.
 Each of the twelve gate lines of a PGA is a diode fed by its own current
 from `lv_pga_ctl`. A code change steers a sink from one line to another,
 so the two lines carry one slot's current between them at every instant,
-and an off line rests at a clamp level about 0.4 V below the on level,
-where its cascodes carry well under 1 % of the slot's current.
+and an off line rests at a clamp level about 0.42 V below the on level,
+where its cascodes carry well under 1 % of the slot's current. The drop
+is a flat voltage times a ratio of two resistors, so it holds over
+temperature and the resistors' corner.
 
 ```
              +---------+  GIP,GIN  +--------+
@@ -69,37 +72,47 @@ the drawn cell `lv_pga`, extracted with its capacitances, in every
 transistor run. The other four blocks are simulated from their netlists,
 so `signoff` labels the macro's figures "on the schematic".
 
-The CI run of 2026-12-21 on commit 4f829cd ended both configurations in
-SIGNOFF PASS. The table gives the worst figure of each row of the
-specification over tt, slow and fast.
+The CI run of 2026-12-21 on commit 7746b05, the last commit that changes
+a circuit, bench or limit, ended both configurations in SIGNOFF PASS.
+The table gives the worst figure of each row of the specification over
+tt, slow and fast.
 
 | Row                                  | Limit            | Worst      | Where         |
 |--------------------------------------|------------------|------------|---------------|
-| RMS phase error                      | at most 6 deg    | 0.91 deg   | fast          |
-| RMS phase error, 10 mismatch samples | at most 6 deg    | 0.92 deg   | tt            |
+| RMS phase error                      | at most 6 deg    | 0.96 deg   | fast          |
+| RMS phase error, 10 mismatch samples | at most 6 deg    | 1.00 deg   | tt            |
 | RMS gain error                       | at most 1.0 dB   | 0.21 dB    | fast          |
-| Mean gain                            | at least -6 dB   | -1.69 dB   | fast          |
-| Input P1dB, 45-degree state          | at least -12 dBm | +0.77 dBm  | slow          |
-| Wake-up settling                     | at most 1000 ns  | 428 ns     | slow          |
-| READY after settling                 | at least 0 ns    | 177 ns     | slow          |
+| Mean gain                            | at least -6 dB   | -0.37 dB   | fast          |
+| Input P1dB, 45-degree state          | at least -12 dBm | -1.88 dBm  | slow          |
+| Wake-up settling                     | at most 1000 ns  | 433 ns     | slow          |
+| READY after settling                 | at least 0 ns    | 172 ns     | slow          |
 | Power-down current                   | at most 10 uA    | 1.58 uA    | fast          |
-| Active power                         | at most 25 mW    | 18.5 mW    | tt            |
+| Active power                         | at most 25 mW    | 18.53 mW   | tt            |
 | Whole circuit, states in place       | 16               | 16         | every corner  |
-| Model against transistors, RMS phase | at most 1.5 deg  | 0.0067 deg | tt            |
+| Model against transistors, RMS phase | at most 1.5 deg  | 0.0098 deg | tt            |
 | Sequencer testbench failures         | 0                | 0          | RTL and gates |
 | Unknown outputs after reset          | 0                | 0          | RTL and gates |
 | Routed sequencer, worst slack        | at least 0 ns    | 0.126 ns   | hold, slow    |
 | Routed sequencer, DRC violations     | 0                | 0          |               |
-| Noise figure (stretch)               | at most 10 dB    | 18.2 dB    | fast, missed  |
+| Noise figure (stretch)               | at most 10 dB    | 17.06 dB   | fast, missed  |
 
 The same run judges the project's own rows. A phase word changed with
-the RF on settles within 1 degree in at most 27.4 ns (slow) against
-100 ns, and the tail currents move by at most 1.03 % from 45 to 225
-degrees and 2.28 % on the 0-to-90-degree handovers against 3 %. An off
-gate line sits at least 400 mV below the on lines at tt, slow and fast
-and at least 340 mV in every mismatch sample, against 300 mV, where its
+the RF on settles within 1 degree in at most 26.9 ns (slow) against
+100 ns, and the tail currents move by at most 1.07 % from 45 to 225
+degrees and 1.95 % on the 0-to-90-degree handovers against 3 %. An off
+gate line sits at least 414 mV below the on lines at tt, slow and fast
+and at least 381 mV in every mismatch sample, against 300 mV, where its
 cascodes carry under 1 % of the slot's current. The RMS phase error of
-the mismatch samples at slow and fast is at most 1.24 degrees.
+the mismatch samples at slow and fast is at most 1.35 degrees. The
+noise figure is 15.62, 14.40 and 17.06 dB at tt, slow and fast, 1.3 dB
+under the figures before the input step-up, and stays listed as missed
+after three recorded design attempts.
+
+`make mismatch` on the same netlists gave, over 30 fixed-seed samples
+at tt, slow and fast and 100 at ff, -40 C and 1.62 V, a worst RMS phase
+error of 1.00, 1.52, 1.35 and 1.59 degrees and a least off-line margin
+of 357, 351, 363 and 343 mV. `make crossings` held every row at the
+five crossings, with the worst handover at 2.78 % (slow_low_rc).
 
 `signoff/lv_pga.toml` judges the drawn cell alone, with Magic DRC, netgen
 LVS and the phase spread of one PGA over its 15 codes, and the four
