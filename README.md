@@ -192,15 +192,16 @@ build and of the tests, installs them.
 `.ci/run` builds the views, then runs both sign-off configurations and
 `make check` side by side on the machine's 8 cores, and `signoff` runs
 eight simulations at a time, one ngspice thread each. The CI run of
-2026-12-21 on commit 4f829cd took 21 min 39 s in a fresh clone with an
-empty HOME, with nothing else on the machine. The switch bench sets its
-length: its three runs start about eight minutes in and take about
-12 minutes each beside the other runs.
+2026-12-21 on commit 195748e took 9 min 9 s in a fresh clone with an
+empty HOME, with nothing else on the machine, and 52 min of CPU. The
+macro's sign-off judged its 41 rows in 511 s of that. The switch bench
+sets the length, as its three runs are the longest.
 
 The table gives the CPU time of one run of each bench, ngspice alone
 (`/usr/bin/time` on the decks that the CI run of 2026-12-21 on commit
 2b41651 wrote, eleven at a time on the 8 cores), and for the command
-benches the whole command. `signoff` adds about 3 s to each run for the
+benches the whole command. The benches were not timed one by one again
+after the flat clamp drop and the input step-up. `signoff` adds about 3 s to each run for the
 extraction of the drawn cell.
 
 | Bench       | Runs in CI                                     | CPU of one run         |
