@@ -403,8 +403,8 @@ of 2026-12-21 named in the design notes and the README.
        gap spans 400 to 449 mV over the eight corners, and 343 mV at
        worst in 100 samples at ff, -40 C, 1.62 V. The wider drop at the
        low-resistor crossings raised their handover to 3.1 %, which
-       lines of 9 uA and an SRC reservoir of 11.9 pF brought to 2.78 %
-       at worst, over the 2.5 % aim but under the 3 % row.
+       lines of 9 uA brought to 2.82 % at worst, over the 2.5 % aim but
+       under the 3 % row.
      - rows offline_margin, offline_margin_mismatch and
        offline_margin_mismatch_corners, switch_tail_handover_up and
        switch_tail_handover_down, make crossings, make mismatch, the
@@ -436,7 +436,7 @@ of 2026-12-21 named in the design notes and the README.
      - low
      - One steering RC per group, 450 um over the slot count, with the
        slot's MIM grown to make up the resistor's own capacitance. A
-       block holds 5.0 mm of res_high_po and 8,000 um2 of MIM, the
+       block holds 5.0 mm of res_high_po and 6,970 um2 of MIM, the
        reservoir on SRC included.
      - switch bench at every corner, datasheet section 14, the note on
        one steering RC per group
@@ -452,9 +452,10 @@ of 2026-12-21 named in the design notes and the README.
      - The SRC reservoir cannot shrink while the handover draws its
        charge from it.
      - medium
-     - The resistor area is saved in the steering RCs. The reservoir
-       grew from 9.8 to 11.9 pF for the slow part of the low-resistor
-       crossings' handover.
+     - The resistor area is saved in the steering RCs, and the
+       reservoir keeps its 9.8 pF. A reservoir of 11.9 pF was tried and
+       lowered the low-resistor crossings' handover by only 0.03 to 0.04
+       points.
      - switch bench, make crossings
    * - W3
      - The dummies' noise does not depend on the node that the two

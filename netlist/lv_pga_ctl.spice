@@ -15,8 +15,9 @@
 * ---- gate line, one slot ---------------------------------------------
 * 9 uA a slot charges a slot's 30 fF of line by the clamp drop within
 * the 4 ns steering edge, fast enough that the handover at the
-* low-resistor crossings stays under 3 %. The diode runs below the cascodes' density, so
-* the transconductor drains sit about 35 mV under SRC at tt. Its area
+* low-resistor crossings stays under 3 %. The diode runs below the
+* cascodes' density, so the transconductor drains sit about 35 mV under
+* SRC at tt. Its area
 * keeps the line level within about 11 mV (one sigma) for the LSB group,
 * where a minimum device would spread by 44 mV.
 .subckt lv_pga_ctl_line LINE SRC PG VCL VDD VSS slots=1
@@ -63,9 +64,9 @@ XKB   B     NB    VSS   VSS   sky130_fd_pr__nfet_01v8  W={1.03*wm}  L={lm}  nf=1
 * The gate swings only between VSS and VO, so the steering pair's
 * common source stays within the reference's headroom at 1.62 V. The
 * RC of about 4 ns spreads the handover, so the incoming line charges
-* while the outgoing one is still conducting. Most of the C is the
-* steering pfet's own gate, so a gate that rises draws little charge
-* from VO.
+* while the outgoing one is still conducting. The C is 17.6 fF a slot
+* of MIM and the resistor's own poly capacitance, beside the steering
+* pfet's gate.
 .subckt lv_pga_ctl_drive ON OFF GATE VO VSS slots=1 side=2
 XMU   VO    ON    Y     VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={slots} mult={slots}
 +     ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -76,7 +77,7 @@ XMD   Y     OFF   VSS   VSS   sky130_fd_pr__nfet_01v8  W=0.5  L=0.15  nf=1  m={s
 * 450 um puts on its gate end and a shorter one does not, so every
 * group keeps the one-slot time constant.
 XRG   Y     GATE  VSS   sky130_fd_pr__res_high_po  W=0.35  L={450/slots}
-XCG   GATE  VSS         sky130_fd_pr__cap_mim_m3_1  W={side}  L={side}  m={slots}
+XCG   GATE  VSS         sky130_fd_pr__cap_mim_m3_1  W={side}  L={side}  m={slots} mult={slots}
 .ends lv_pga_ctl_drive
 
 * ---- gates at VDD -----------------------------------------------------
@@ -186,10 +187,9 @@ CWPG  PG    VSS   20f
 * near 0.32 V at tt, so the transconductor drains sit near 0.28 V and
 * their current follows the line level less than it would nearer the
 * knee. The capacitor holds SRC while a handover moves charge between
-* the lines; 11.9 pF keeps the slow part of the handover's tail dip
-* near 1 % at the low-resistor crossings.
+* the lines.
 XRS   SRC   VSS   VSS   sky130_fd_pr__res_high_po  W=1  L=6.05
-XCS   SRC   VSS         sky130_fd_pr__cap_mim_m3_1  W=77  L=77
+XCS   SRC   VSS         sky130_fd_pr__cap_mim_m3_1  W=70  L=70
 
 * ---- steering gate level ---------------------------------------------
 * VO sits one weak pfet drop below the steering pair's common source,

@@ -139,7 +139,11 @@ reservoir on SRC.
 
 - A reservoir of 11.9 pF in place of 9.8 pF (77 um square) and a drop
   2 % narrower brought slow_low_rc to 2.86 % and 2.98 %, which is
-  mostly the second part.
+  mostly the second part. With the lines of 9 uA below, the larger
+  reservoir bought only 0.03 to 0.04 points at fast_cold_low and
+  slow_low_rc (2.46 % and 2.55 %, and 2.76 % and 2.82 % with 9.8 pF,
+  switch bench with the extracted PGA, 2026-12-21) for 1,029 um2 of
+  MIM, so the reservoir stays at 9.8 pF.
 - Lines of 9 uA in place of 8 uA climb faster and brought
   fast_cold_low to 2.42 % and 2.54 % and slow_low_rc to 2.70 % and
   2.79 %. The control's reference copy carries 56 uA for it, and XRS is

@@ -26,5 +26,11 @@ handovers at fast_cold_low came back to 2.95 % and 3.09 % on the same
 control, whose wider clamp drop there accounts for the rest (the design
 note "Off-line margin, line matching and line current of the control").
 
+The same cut also left the group's MIM copies without mult, so ngspice
+gave all of a group's unit capacitors one mismatch draw of a single
+unit. They carry mult again, as every copy made with m in the block
+does; the nominal figures do not move, because the draw scales only the
+mismatch.
+
 A control block now holds 3.4 mm of steering resistor and 1.4 mm of
-keeper delays, and its MIM grows by 205 um2.
+keeper delays, and its MIM grows by 205 um2 (counted from the netlist).
