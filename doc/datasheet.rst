@@ -41,7 +41,7 @@ a replica of the on line, where its cascodes carry well under 1 % of the
 slot's current. The drop is the VGS of a diode at its
 zero-temperature-coefficient density times a ratio of two resistors, so
 it holds within 400 to 449 mV over temperature, supply and the process
-and resistor corners.
+and resistor corners (section 10 and ``make crossings`` of 2026-12-21).
 
 2. Pins
 -------
@@ -102,7 +102,7 @@ and R for the routed sequencer.
 ~~~~~~~~~~~~~~~~~
 
 The table gives every row of the specification, from the CI run
-7746b05 of 2026-12-21. A row without a corner is judged at tt,
+cf6c693 of 2026-12-21. A row without a corner is judged at tt,
 slow and fast.
 
 ==================================  ============  =======  =======  =======  =====
@@ -113,8 +113,8 @@ RMS phase error, 10 samples, deg    at most 6     1.00     –        –       
 RMS gain error, dB                  at most 1.0   0.17     0.18     0.21     X
 Mean gain, dB                       at least -6   +0.45    +0.56    -0.37    X
 Input P1dB, 45-degree state, dBm    at least -12  +0.15    -1.88    +0.48    X
-Wake-up settling, ns                at most 1000  –        433      –        X
-READY after settling, ns            at least 0    –        172      –        X
+Wake-up settling, ns                at most 1000  –        429      –        X
+READY after settling, ns            at least 0    –        176      –        X
 Power-down current, uA              at most 10    –        –        1.58     X
 Active power, mW                    at most 25    18.53    –        –        X
 Whole circuit, states in place      16            16       16       16       X
@@ -143,16 +143,16 @@ RMS phase error, 10 samples, deg           at most 6         –        1.00    
 RMS gain error, 10 samples, dB             at most 1.0       0.20     0.20     0.25
 Off-line margin, mV                        at least 300      414      430      417
 Off-line margin, 10 samples, mV            at least 300      381      393      385
-Tail settling, WAIT = 24, ns               at most 1000      376      433      346
-READY margin, WAIT = 24, ns                at least 0        229      172      259
-Tail settling, WAIT = 63, ns               at most 1000      376      433      346
-READY margin, WAIT = 63, ns                at least 0        1009     952      1039
-Release peak, %                            at most 3         0.09     0.05     0.17
-Release dip, %                             at most 3         1.19     1.63     1.43
-Word change, settling, ns                  at most 100       20.7     26.9     19.2
-Word change, tail, 45 to 225 deg, %        at most 3         0.59     0.63     1.07
-Word change, tail, 0 to 90 deg, %          at most 3         1.21     1.73     1.81
-Word change, tail, 90 to 0 deg, %          at most 3         1.37     1.84     1.95
+Tail settling, WAIT = 24, ns               at most 1000      372      429      342
+READY margin, WAIT = 24, ns                at least 0        233      176      264
+Tail settling, WAIT = 63, ns               at most 1000      372      429      342
+READY margin, WAIT = 63, ns                at least 0        1013     956      1044
+Release peak, %                            at most 3         0.09     0.05     0.18
+Release dip, %                             at most 3         1.20     1.63     1.48
+Word change, settling, ns                  at most 100       20.8     26.9     19.3
+Word change, tail, 45 to 225 deg, %        at most 3         0.58     0.60     1.25
+Word change, tail, 0 to 90 deg, %          at most 3         1.23     1.78     2.02
+Word change, tail, 90 to 0 deg, %          at most 3         1.39     1.87     2.17
 =========================================  ================  =======  =======  =======
 
 The I/Q gain ratio is held within +/-0.2 dB at tt, where the network is
@@ -177,7 +177,7 @@ at every corner, so the output phase advances with the state number.
 .. figure:: plot_states.png
 
    The 16 states at 2.45 GHz and tt, with the common phase offset removed
-   (``make plot-states``, 2026-12-21).
+   (``make plot-states``, 2026-12-21, on commit 7746b05).
 
 5.1 Changing the phase word
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -192,16 +192,16 @@ state 10, where both sign bits flip and 44 steering gates rise at once.
 The table gives the time from the code edge until the phase stays within
 1 degree of its final value, and the largest excursion of either tail
 current from its settled value, averaged over one carrier period, from
-the CI run 7746b05 of 2026-12-21.
+the CI run cf6c693 of 2026-12-21.
 
 =================================  =======  =======  =======
 Figure                             tt       slow     fast
 =================================  =======  =======  =======
-Settling, 0 to 90 degrees, ns      20.7     26.9     19.2
-Settling, 90 to 0 degrees, ns      19.6     25.1     17.7
-Tail excursion, 0 to 90, %         1.21     1.73     1.81
-Tail excursion, 90 to 0, %         1.37     1.84     1.95
-Tail excursion, 45 to 225, %       0.59     0.63     1.07
+Settling, 0 to 90 degrees, ns      20.8     26.9     19.3
+Settling, 90 to 0 degrees, ns      19.5     25.1     17.7
+Tail excursion, 0 to 90, %         1.23     1.78     2.02
+Tail excursion, 90 to 0, %         1.39     1.87     2.17
+Tail excursion, 45 to 225, %       0.58     0.60     1.25
 =================================  =======  =======  =======
 
 A remnant x of the outgoing channel shows as atan(x) in the phase, so
@@ -235,7 +235,7 @@ for every WAIT value.
 
    Tail currents of both PGAs at slow with WAIT = 24, the 3 % band about
    the final value, and EN, the released MSB and READY
-   (``make plot-wakeup``, 2026-12-21).
+   (``make plot-wakeup``, 2026-12-21, on commit cf6c693).
 
 With WAIT = 24 and EN taken on a clock edge, the codes are released about
 520 ns after EN and READY rises four cycles later, about 600 ns after EN.
@@ -260,7 +260,7 @@ judged over the second half of each step.
 .. figure:: plot_compression.png
 
    Transducer gain against available input power at tt
-   (``make plot-compression``, 2026-12-21).
+   (``make plot-compression``, 2026-12-21, on commit 7746b05).
 
 8. Behavioural model
 --------------------
@@ -284,7 +284,7 @@ Nothing is cached or typed in.
 
 The model bench also runs the transistor macro for the 16 states and
 compares the two. The table gives its figures at tt in the CI run
-7746b05 of 2026-12-21.
+cf6c693 of 2026-12-21.
 
 =========================================  ===========  ============
 Figure                                     Model (M)    Transistors (X)
@@ -324,7 +324,8 @@ transistors over the band.
 .. figure:: plot_phase_error_sweep.png
 
    RMS phase and gain error of the 16 states against frequency at tt,
-   transistors and model (``make plot-sweep``, 2026-12-21).
+   transistors and model (``make plot-sweep``, 2026-12-21, on commit
+   7746b05).
 
 8.4 Mismatch spread
 ~~~~~~~~~~~~~~~~~~~
@@ -370,7 +371,7 @@ run. Section 9 gives the breakdown.
 
 The noise figure at 2.45 GHz in the 45-degree state reads 15.62 dB at
 tt, 14.40 dB at slow and 17.06 dB at fast on the transistors (X, CI run
-7746b05), against a stretch row of 10 dB, which is missed. The table
+cf6c693), against a stretch row of 10 dB, which is missed. The table
 gives the model's breakdown of the added noise at tt (M, ``make
 model-noise`` of 2026-12-21 on the same commit), beside the breakdown
 before the input step-up (commit 2b41651).
@@ -416,7 +417,9 @@ are slow_hot (ss, 85 C, 1.62 V, high R and C), fast_cold_low (ff, -40 C,
 1.62 V, low R and C), fast_hot_low (ff, 85 C, 1.62 V, low R and C),
 slow_low_rc (ss, -40 C, 1.62 V, low R and C) and fast_high_rc (ff, 85 C,
 1.98 V, high R and C). The table gives the figures (X, and L for the
-cell's own row).
+cell's own row). The wake-up and word-change rows come from ``signoff
+sim benches/crossings.toml switch wakeup`` at the same five crossings on
+the netlists of commit cf6c693, whose SRC reservoir went back to 9.8 pF.
 
 ================================  ========  =============  ============  ===========  ============
 Figure                            slow_hot  fast_cold_low  fast_hot_low  slow_low_rc  fast_high_rc
@@ -432,21 +435,21 @@ Active power, mW                  16.2      16.4           15.7          15.2   
 Noise figure, dB                  17.0      14.4           17.3          15.0         16.4
 Power-down current, uA            1.14      1.15           1.23          1.12         1.58
 Off-line margin, mV               449       400            414           416          429
-Settling, WAIT = 24, ns           429       358            359           359          426
-Settling, WAIT = 63, ns           429       358            359           359          426
-READY margin, WAIT = 24, ns       176       248            246           246          179
-Release peak, %                   0.06      0.22           0.17          0.16         0.02
-Release dip, %                    1.42      1.78           1.50          1.99         1.68
-Word change, settling, ns         26.5      17.4           18.7          18.3         26.6
-Word change, tail, 45-225, %      0.64      1.05           1.14          0.80         1.31
-Word change, tail, 0-90, %        0.95      2.43           1.81          2.72         1.31
-Word change, tail, 90-0, %        1.18      2.52           2.12          2.78         1.67
+Settling, WAIT = 24, ns           426       353            355           355          419
+Settling, WAIT = 63, ns           426       353            355           355          419
+READY margin, WAIT = 24, ns       180       253            251           250          187
+Release peak, %                   0.06      0.23           0.17          0.16         0.03
+Release dip, %                    1.42      1.84           1.51          2.01         1.70
+Word change, settling, ns         26.6      17.4           18.8          18.4         26.7
+Word change, tail, 45-225, %      0.65      1.02           1.12          0.79         1.29
+Word change, tail, 0-90, %        0.97      2.46           1.84          2.76         1.56
+Word change, tail, 90-0, %        1.20      2.55           2.13          2.82         1.83
 PGA phase spread, deg (L)         1.01      1.54           1.98          1.07         1.68
 ================================  ========  =============  ============  ===========  ============
 
 Every row holds at every crossing. The off-line margin spans 400 to
 449 mV, against 353 to 545 mV before the clamp drop was made flat, and
-the worst handover moves the tails by 2.78 % at slow_low_rc, where the
+the worst handover moves the tails by 2.82 % at slow_low_rc, where the
 resistors are low and the transconductor drains sit lowest. That is
 over the design aim of 2.5 % at two crossings (fast_cold_low and
 slow_low_rc), though under the 3 % row; the design note "Off-line
@@ -524,7 +527,7 @@ The sequencer ``lv_sequencer`` is synthesisable SystemVerilog. Its
 registers other than the EN synchroniser sit behind the kit's clock-gating
 cell, so only two flip-flops are clocked with EN low. Three checks judge
 it, and the table gives their figures from the CI run
-7746b05 of 2026-12-21 (G).
+cf6c693 of 2026-12-21 (G).
 
 =====================================  ==============  ======================
 Check                                  Figure          Limit
@@ -579,7 +582,7 @@ twelve gate lines run on met3 and cross no signal wire. The cell measures
    Drawn layers of ``lv_pga`` (``make layout-png``).
 
 The cell's own configuration gave the results below in the CI run
-7746b05 of 2026-12-21. The phase spread is judged with the quadrature
+cf6c693 of 2026-12-21. The phase spread is judged with the quadrature
 generator's output as source, so it moved with the input step-up.
 
 =============================================  ==========================================
@@ -594,7 +597,7 @@ Phase spread over the 15 codes, at most 2 deg  1.36 tt, 0.82 slow, 1.78 fast (L)
 The blocks that are not drawn yet are estimated from their netlists.
 The table gives the passive content of one control block ``lv_pga_ctl``,
 of which the macro holds two, before and after it got one steering RC
-per group.
+per group, counted from the netlists of commits 91b4d04 and cf6c693.
 
 =====================================  ==========  ==========
 Item                                   Before      Now
@@ -603,9 +606,9 @@ res_high_po, steering RCs, mm          27.0        3.4
 res_high_po, keeper delays, mm         1.4         1.4
 res_high_po, other, mm                 0.2         0.2
 MIM, steering RCs, um2                 240         445
-MIM, reservoir on SRC, um2             4900        5929
+MIM, reservoir on SRC, um2             4900        4900
 MIM, keeper delays and other, um2      1625        1625
-MIM in all, um2                        6765        7999
+MIM in all, um2                        6765        6970
 =====================================  ==========  ==========
 
 15. Stability and start-up
@@ -621,7 +624,7 @@ no stability or start-up row applies.
 
 Each fault is a patch that ``signoff`` applies to a copy of the project
 before it runs the check that the fault names. The table gives the outcome
-in the CI run 7746b05 of 2026-12-21.
+in the CI run cf6c693 of 2026-12-21.
 
 =================  ================================================  ======================  ==========
 Fault              Slip                                              Caught by               Figure
@@ -645,8 +648,8 @@ The design aims below are missed but bind no row.
 
 - The noise figure, 15.62 dB at tt, is the lowest that the three
   attempts reached with every other row held.
-- The tail excursion of a handover reaches 2.52 % at fast_cold_low and
-  2.78 % at slow_low_rc, against an aim of 2.5 % (section 10).
+- The tail excursion of a handover reaches 2.55 % at fast_cold_low and
+  2.82 % at slow_low_rc, against an aim of 2.5 % (section 10).
 - The active power is 18.53 mW at tt against an aim of 18 mW. Lines of
   9 uA instead of 8 uA, for the handover at the low-resistor crossings,
   and the reference of the flat clamp drop cost 0.5 mW.

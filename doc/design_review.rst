@@ -444,10 +444,11 @@ of 2026-12-21 named in the design notes and the README.
      - A drop proportional to absolute temperature, set for the cold
        crossing, would reach about 570 mV hot and lose the handover.
      - high
-     - The drop is flat in temperature (VZ holds within 13 mV from -40
+     - The drop is flat in temperature (VZ moves by 16 mV, 2 %, from -40
        to 85 C at each process corner) and in the resistors' corner.
-     - make crossings (margin 400 to 449 mV, handover at fast_high_rc
-       1.67 %), the note on the off-line margin
+     - make crossings (margin 400 to 449 mV) and the switch bench at the
+       crossings (handover at fast_high_rc 1.83 %), the note on the
+       off-line margin
    * - W2
      - The SRC reservoir cannot shrink while the handover draws its
        charge from it.

@@ -242,9 +242,9 @@ XCCL  VCL   VSS         sky130_fd_pr__cap_mim_m3_1  W=5  L=5
 * XRM carries VZ/XZR, so the drop is VZ times the ratio of two
 * res_high_po resistors and does not follow the resistors' corner. XZD
 * runs near its zero-temperature-coefficient density, so VZ holds over
-* temperature. XZD takes three line currents less what XZR takes, XZM
-* copies that into VY, and XZY takes the rest, the current of XZR, which
-* XSK sinks from VE. No node here feeds back, so there is no loop.
+* temperature. XZD takes XZP's current less what XZR takes, XZM copies
+* that into VY, and XZY takes the rest, the current of XZR, which XSK
+* sinks from VE. No node here feeds back, so there is no loop.
 XZP   VZ    PG    VDD   VDD   sky130_fd_pr__pfet_01v8  W=16   L=4     nf=1  m=3  mult=3
 +     ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZD   VZ    VZ    VSS   VSS   sky130_fd_pr__nfet_01v8  W=10.1 L=8     nf=1

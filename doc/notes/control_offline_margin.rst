@@ -79,16 +79,22 @@ moved the tails by 3.07 %, because an incoming line climbs by the drop.
 
 The drop is now VZ times the ratio of two res_high_po resistors, XRM
 against XZR. VZ is the VGS of XZD, an nfet diode near its
-zero-temperature-coefficient density (about 1 uA per square at
-L = 8 um), which holds within 13 mV from -40 to 85 C at each process
-corner. XZD takes three line currents less what XZR takes, XZM copies
-that into VY, and XZY takes the rest, which is XZR's current, and XSK
-sinks it from VE. Every current comes from the control's own mirror gate
-and no node feeds back, so the drop has no loop and no start-up state.
-Three line currents in XZD, against one in XZR, keep VZ within about 1 %
-when the resistors move by 15 %. The follower replica XFR now takes the
-current that an off line's follower takes (about 1 uA), and XSF sinks
-it again, so that VE carries XZR's current alone.
+zero-temperature-coefficient density (about 11 uA per square at
+L = 8 um). XZP sources about 22 uA, XZD takes that less what XZR takes
+(13 uA against XZR's 9 uA at tt), XZM copies XZD's current into VY, and
+XZY takes the rest, which is XZR's current, and XSK sinks it from VE.
+Every current comes from the control's own mirror gate and no node
+feeds back, so the drop has no loop and no start-up state. Because XZD
+carries more than XZR, VZ moves by only about 2 % when the resistors
+move to either corner. The follower replica XFR now takes the current
+that an off line's follower takes (about 1 uA), and XSF sinks it again,
+so that VE carries XZR's current alone.
+
+At tt and 1.8 V VZ reads 0.806, 0.822 and 0.833 V with low, typical and
+high resistors, and the gap 408, 414 and 423 mV. From -40 to 85 C at
+typical resistors VZ rises by 15 to 16 mV (2 %) at each of tt, ss and
+ff (operating points of the macro with the schematic PGA, ``ngspice -b``
+on a copy of the states deck, 2026-12-21).
 
 The table gives the gap between the on lines and the off lines of the
 state at 0 degrees, from the operating point of the macro with the
@@ -142,8 +148,9 @@ reservoir on SRC.
   mostly the second part. With the lines of 9 uA below, the larger
   reservoir bought only 0.03 to 0.04 points at fast_cold_low and
   slow_low_rc (2.46 % and 2.55 %, and 2.76 % and 2.82 % with 9.8 pF,
-  switch bench with the extracted PGA, 2026-12-21) for 1,029 um2 of
-  MIM, so the reservoir stays at 9.8 pF.
+  switch bench with the extracted PGA, 2026-12-21) and 0.2 points at
+  fast (2.17 % with 9.8 pF, CI run of commit cf6c693), for 1,029 um2
+  of MIM, so the reservoir stays at 9.8 pF.
 - Lines of 9 uA in place of 8 uA climb faster and brought
   fast_cold_low to 2.42 % and 2.54 % and slow_low_rc to 2.70 % and
   2.79 %. The control's reference copy carries 56 uA for it, and XRS is

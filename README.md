@@ -72,8 +72,9 @@ the drawn cell `lv_pga`, extracted with its capacitances, in every
 transistor run. The other four blocks are simulated from their netlists,
 so `signoff` labels the macro's figures "on the schematic".
 
-The CI run of 2026-12-21 on commit 7746b05, the last commit that changes
-a circuit, bench or limit, ended both configurations in SIGNOFF PASS.
+The CI run of 2026-12-21 on commit cf6c693, the last commit that changes
+a device, bench or limit (later commits change comments and documents
+only), ended both configurations in SIGNOFF PASS.
 The table gives the worst figure of each row of the specification over
 tt, slow and fast.
 
@@ -84,8 +85,8 @@ tt, slow and fast.
 | RMS gain error                       | at most 1.0 dB   | 0.21 dB    | fast          |
 | Mean gain                            | at least -6 dB   | -0.37 dB   | fast          |
 | Input P1dB, 45-degree state          | at least -12 dBm | -1.88 dBm  | slow          |
-| Wake-up settling                     | at most 1000 ns  | 433 ns     | slow          |
-| READY after settling                 | at least 0 ns    | 172 ns     | slow          |
+| Wake-up settling                     | at most 1000 ns  | 429 ns     | slow          |
+| READY after settling                 | at least 0 ns    | 176 ns     | slow          |
 | Power-down current                   | at most 10 uA    | 1.58 uA    | fast          |
 | Active power                         | at most 25 mW    | 18.53 mW   | tt            |
 | Whole circuit, states in place       | 16               | 16         | every corner  |
@@ -98,8 +99,9 @@ tt, slow and fast.
 
 The same run judges the project's own rows. A phase word changed with
 the RF on settles within 1 degree in at most 26.9 ns (slow) against
-100 ns, and the tail currents move by at most 1.07 % from 45 to 225
-degrees and 1.95 % on the 0-to-90-degree handovers against 3 %. An off
+100 ns, and the tail currents move by at most 1.25 % from 45 to 225
+degrees and 2.17 % on the handovers of 0 to 90 degrees and back, against
+3 %. An off
 gate line sits at least 414 mV below the on lines at tt, slow and fast
 and at least 381 mV in every mismatch sample, against 300 mV, where its
 cascodes carry under 1 % of the slot's current. The RMS phase error of
@@ -108,11 +110,13 @@ noise figure is 15.62, 14.40 and 17.06 dB at tt, slow and fast, 1.3 dB
 under the figures before the input step-up, and stays listed as missed
 after three recorded design attempts.
 
-`make mismatch` on the same netlists gave, over 30 fixed-seed samples
-at tt, slow and fast and 100 at ff, -40 C and 1.62 V, a worst RMS phase
-error of 1.00, 1.52, 1.35 and 1.59 degrees and a least off-line margin
-of 357, 351, 363 and 343 mV. `make crossings` held every row at the
-five crossings, with the worst handover at 2.78 % (slow_low_rc).
+`make mismatch` on the netlists of commit 7746b05 gave, over 30
+fixed-seed samples at tt, slow and fast and 100 at ff, -40 C and
+1.62 V, a worst RMS phase error of 1.00, 1.52, 1.35 and 1.59 degrees and
+a least off-line margin of 357, 351, 363 and 343 mV. `make crossings`
+on the same netlists held every row at the five crossings, and the
+switch bench there on commit cf6c693 gave the worst handover as 2.82 %
+(slow_low_rc).
 
 `signoff/lv_pga.toml` judges the drawn cell alone, with Magic DRC, netgen
 LVS and the phase spread of one PGA over its 15 codes, and the four
